@@ -1,0 +1,41 @@
+# persist8t build and test
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DECKS := function read_access power wake leakage retention
+
+.PHONY: all test measure-test signoff clean
+
+all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp $(DECKS:%=benches/%.sp)
+
+# sequencer for d_cosim
+build/rtl/power_sequencer.vvp: rtl/power_sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# generated netlists and decks
+cells/persist8t_core.sp: cells/gen_core.py
+	$(PYTHON) cells/gen_core.py $@
+
+cells/persist8t.sp: cells/gen_top.py
+	$(PYTHON) cells/gen_top.py $@
+
+$(DECKS:%=benches/%.sp) &: benches/gen_decks.py
+	$(PYTHON) benches/gen_decks.py benches
+
+test: all measure-test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+measure-test:
+	@echo "== measurement tests"
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Write the macro-level ngspice decks of persist8t into benches/."""
+import os
+import sys
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 20.0
+SETUP_NS = 2.5
+EDGE_NS = 0.1
+WAKE_IDLE_CYCLES = 5
+
+CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
+INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
+
+
+class Cycle:
+    def __init__(self, ce=0, we=0, address=0, data=0, sleep=0, rst_n=1, clock=True, high_ns=None):
+        self.ce = ce
+        self.we = we
+        self.address = address
+        self.data = data
+        self.sleep = sleep
+        self.rst_n = rst_n
+        self.clock = clock
+        self.high_ns = high_ns if high_ns is not None else PERIOD_NS / 2
+
+
+def write(address, data, **extra):
+    return Cycle(ce=1, we=1, address=address, data=data, **extra)
+
+
+def read(address, **extra):
+    return Cycle(ce=1, we=0, address=address, **extra)
+
+
+def wake_up():
+    """Reset over one falling edge, then idle until READY."""
+    return [Cycle(rst_n=0)] + [Cycle() for _ in range(WAKE_IDLE_CYCLES - 1)]
+
+
+def stopped(duration_ns, **extra):
+    return [Cycle(clock=False, **extra) for _ in range(int(round(duration_ns / PERIOD_NS)))]
+
+
+class Waves:
+    """PWL points of every input; cycle k starts at its falling edge."""
+
+    def __init__(self, cycles):
+        self.points = {}
+        self.cycle_starts = []
+        time = 0.0
+        previous = None
+        for cycle in cycles:
+            self.cycle_starts.append(time)
+            levels = self.levels(cycle)
+            for name, level in levels.items():
+                if previous is None:
+                    self.points[name] = [(0.0, level)]
+                elif previous[name] != level:
+                    change = time + SETUP_NS
+                    self.points[name] += [(change, previous[name]), (change + EDGE_NS, level)]
+            low_ns = PERIOD_NS - PERIOD_NS / 2
+            if cycle.clock:
+                rise = time + low_ns
+                fall = rise + cycle.high_ns
+                self.points.setdefault("clk", [(0.0, 0)])
+                self.points["clk"] += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+                time = fall
+            else:
+                time += PERIOD_NS
+            previous = levels
+        self.points.setdefault("clk", [(0.0, 0)])
+        self.stop_ns = time
+
+    @staticmethod
+    def levels(cycle):
+        levels = {"ce": cycle.ce, "we": cycle.we, "sleep": cycle.sleep, "rst_n": cycle.rst_n}
+        for bit in range(4):
+            levels[f"a{bit}"] = (cycle.address >> bit) & 1
+        for bit in range(BITS):
+            levels[f"d{bit}"] = (cycle.data >> bit) & 1
+        return levels
+
+    def sources(self):
+        lines = ["* input drivers: PWL with 100 ps edges through 100 ohm"]
+        for name in sorted(self.points, key=pin_order):
+            pairs = " ".join(f"{t:.2f}n {'{vdd}' if level else 0}" for t, level in self.points[name])
+            lines.append(f"vin_{name} {name}_src 0 pwl({pairs})")
+            lines.append(f"rin_{name} {name}_src {name} 100")
+        return lines
+
+
+def pin_order(name):
+    order = ["clk", "rst_n", "sleep", "ce", "we"]
+    if name in order:
+        return (0, order.index(name))
+    return (1 if name[0] == "a" else 2, int(name[1:]))
+
+
+def bus(name, count):
+    return " ".join(f"{name}{i}" for i in range(count))
+
+
+def preamble(title):
+    return [
+        title,
+        "",
+        "* macro",
+        ".include $ROOT/cells/bitcell8t.sp",
+        ".include $ROOT/cells/persist8t_core.sp",
+        ".include $ROOT/cells/persist8t.sp",
+        ".model power_sequencer_cosim d_cosim simulation=\"ivlng\" "
+        "sim_args=[\"$ROOT/build/rtl/power_sequencer.vvp\"] delay=300p",
+        "",
+        "* supplies; VDDA and VSSA apart so the array current can be read",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "vvdda vdda 0 {vdd}",
+        "vvssa vssa 0 0",
+        "vvload vload 0 {vdd}",
+        "",
+        f"xdut vdd vss vdda vssa clk ce we {bus('a', 4)} {bus('d', BITS)} {bus('q', BITS)} "
+        "sleep rst_n ready persist8t",
+        "",
+        "* output loads: a kit inverter and 10 fF of wire on every Q",
+    ] + [f"xload{bit} q{bit} vss vss vload vload qload{bit} sky130_fd_sc_hd__inv_2\ncw_q{bit} q{bit} 0 10f"
+         for bit in range(BITS)] + ["cw_ready ready 0 10f", ""]
+
+
+def nodesets(words):
+    lines = ["* cell states for the operating point"]
+    for word in range(WORDS):
+        for bit in range(BITS):
+            one = (words[word] >> bit) & 1
+            cell = f"xdut.xcore.xr{word}.xc{bit}"
+            lines.append(f".nodeset v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
+    return lines + [""]
+
+
+def pins():
+    names = ["clk", "ce", "we", "ready", "sleep"] + [f"a{i}" for i in range(4)]
+    names += [f"d{i}" for i in range(BITS)] + [f"q{i}" for i in range(BITS)]
+    return " ".join(f"v({name})" for name in names)
+
+
+def inner(names):
+    return " ".join(f"v(xdut.{name})" for name in names)
+
+
+def transient(lines, stop_ns, table, saved):
+    return lines + [
+        f".save {saved}",
+        ".control",
+        f"tran 20p {stop_ns:.1f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} {saved}",
+        ".endc",
+        ".end",
+    ]
+
+
+def function_deck():
+    cycles = wake_up()
+    for pattern in (CHECKERBOARD, INVERSE):
+        cycles += [write(word, pattern[word]) for word in range(WORDS)]
+        cycles += [read(word) for word in range(WORDS)]
+    cycles.append(Cycle())
+    waves = Waves(cycles)
+    wordlines = [f"rwl{i}" for i in range(WORDS)] + [f"wwl{i}" for i in range(WORDS)]
+    saved = f"{pins()} {inner(wordlines + ['pre_n', 'latch_en'])}"
+    lines = preamble("persist8t function: checkerboard and inverse on 16 words at 50 MHz")
+    lines += waves.sources() + [""] + nodesets([0] * WORDS)
+    return transient(lines, waves.stop_ns, "function.dat", saved)
+
+
+def read_access_deck():
+    ones, zeros = 0xFFFF, 0x0000
+    cycles = wake_up() + [write(0, ones), write(WORDS - 1, zeros)]
+    # 0 then 1-after-0, 1-after-1, 0-after-1, on the nearest and the farthest row
+    cycles += [read(WORDS - 1), read(0), read(0), read(WORDS - 1)]
+    cycles += [write(WORDS - 1, ones), write(0, zeros)]
+    cycles += [read(0), read(WORDS - 1), read(WORDS - 1), read(0), Cycle()]
+    waves = Waves(cycles)
+    lines = preamble("persist8t read access: every bit in 0-after-1, 1-after-0 and 1-after-1")
+    lines += waves.sources() + [""] + nodesets([0] * WORDS)
+    return transient(lines, waves.stop_ns, "read_access.dat", pins())
+
+
+def power_deck():
+    cycles = wake_up()
+    for step in range(12):
+        data = 0x5555 if step % 2 == 0 else 0xAAAA
+        cycles += [write(step % WORDS, data), read(step % WORDS)]
+    cycles.append(Cycle())
+    waves = Waves(cycles)
+    first = waves.cycle_starts[WAKE_IDLE_CYCLES + 4]
+    last = waves.cycle_starts[WAKE_IDLE_CYCLES + 20]
+    lines = preamble("persist8t power: alternating reads and writes of alternating data at 50 MHz")
+    lines += waves.sources() + [""] + nodesets([0] * WORDS)
+    lines += [
+        ".save i(vvdd) i(vvdda) v(q0) v(ready)",
+        ".control",
+        f"tran 20p {waves.stop_ns:.1f}n",
+        f"meas tran idd avg i(vvdd) from={first:.1f}n to={last:.1f}n",
+        f"meas tran idda avg i(vvdda) from={first:.1f}n to={last:.1f}n",
+        "let power = -(idd + idda) * {vdd} * 1000",
+        "echo \"power_mw = $&power\"",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def wake_deck():
+    # sleep from the retention operating point, then wake with a read held on word 0
+    # reset over the first falling edge after the clock restarts, since the sequencer starts unknown
+    cycles = stopped(1000.0, sleep=1, rst_n=0)
+    cycles += [Cycle(sleep=1, rst_n=0, ce=1, address=0), Cycle(sleep=1, ce=1, address=0)]
+    cycles += [read(0) for _ in range(5)]
+    cycles += [read(word) for word in range(WORDS)]
+    # a write straight before sleep entry must survive the parking of the bit lines
+    cycles += [write(word, INVERSE[word]) for word in range(WORDS - 1)]
+    cycles += [write(WORDS - 1, INVERSE[WORDS - 1], sleep=1)]
+    cycles += stopped(100.0, sleep=1) + [Cycle(sleep=1)]
+    cycles += [Cycle() for _ in range(3)] + [read(word) for word in range(WORDS)] + [Cycle()]
+    waves = Waves(cycles)
+    saved = pins()
+    lines = preamble("persist8t wake: 1 us sleep from the retention operating point, then reads")
+    lines += waves.sources() + ["", ".option gmin=1e-15"] + nodesets(CHECKERBOARD)
+    return transient(lines, waves.stop_ns, "wake.dat", saved)
+
+
+def leakage_deck():
+    retention_end = 200.0
+    cycles = stopped(retention_end, sleep=1, rst_n=0) + wake_up() + [Cycle()]
+    cycles += stopped(600.0)
+    waves = Waves(cycles)
+    standby_end = waves.stop_ns
+    window = 20.0
+    lines = preamble("persist8t leakage: array current in retention and in standby")
+    lines += waves.sources() + ["", ".option gmin=1e-15"] + nodesets(CHECKERBOARD)
+    lines += [
+        ".save i(vvdda) i(vvssa) v(ready) v(xdut.xcore.vvdd)",
+        ".control",
+        f"tran 100p {standby_end:.1f}n",
+        f"meas tran ret_vdda avg i(vvdda) from={retention_end - window:.1f}n to={retention_end:.1f}n",
+        f"meas tran ret_vssa avg i(vvssa) from={retention_end - window:.1f}n to={retention_end:.1f}n",
+        f"meas tran sb_vdda avg i(vvdda) from={standby_end - window:.1f}n to={standby_end:.1f}n",
+        f"meas tran sb_vssa avg i(vvssa) from={standby_end - window:.1f}n to={standby_end:.1f}n",
+        f"meas tran vret find v(xdut.xcore.vvdd) at={retention_end:.1f}n",
+        f"meas tran ready_sb find v(ready) at={standby_end:.1f}n",
+        "let retention = max(abs(ret_vdda), abs(ret_vssa))",
+        "let standby = max(abs(sb_vdda), abs(sb_vssa))",
+        "let ratio = 100 * retention / standby",
+        "let retention_na = retention * 1e9",
+        "let standby_na = standby * 1e9",
+        "echo \"retention_na = $&retention_na\"",
+        "echo \"standby_na = $&standby_na\"",
+        "echo \"vret_v = $&vret\"",
+        "echo \"ratio_pct = $&ratio\"",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def retention_deck():
+    lines = preamble("persist8t retention: retention level and hold SNM of the bit cell at that level")
+    cycles = [Cycle(sleep=1, rst_n=0, clock=False)]
+    lines += Waves(cycles).sources() + ["", ".option gmin=1e-15"] + nodesets(CHECKERBOARD)
+    lines += [
+        "* butterfly cell: both half cells, access devices off, bit lines parked at 0",
+        "vretention vretention 0 1",
+        "vsweep vin 0 0",
+        "vparked parked 0 0",
+        "xhalf1 vin out1 vretention 0 vdd halfcell",
+        "xhalf2 vin out2 vretention 0 vdd halfcell",
+        "xaccess1 parked 0 out1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        "xaccess2 parked 0 out2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        "",
+        ".control",
+        "op",
+        "let vret = v(xdut.xcore.vvdd)",
+        "let gate_drop = ({vdd} - v(xdut.hdr_gate)) * 1000",
+        "echo \"vret_v = $&vret\"",
+        "echo \"hdr_gate_drop_mv = $&gate_drop\"",
+        "option gmin=1e-16",
+        "op",
+        "let shift = abs(v(xdut.xcore.vvdd) - op1.vret) * 1000",
+        "echo \"gmin_shift_mv = $&shift\"",
+        "alter vretention dc = $&op1.vret",
+        "dc vsweep 0 $&op1.vret 2m",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata butterfly.dat v(vin) v(out1) v(out2)",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def main(folder):
+    decks = {
+        "function.sp": function_deck(),
+        "read_access.sp": read_access_deck(),
+        "power.sp": power_deck(),
+        "wake.sp": wake_deck(),
+        "leakage.sp": leakage_deck(),
+        "retention.sp": retention_deck(),
+    }
+    for name, lines in decks.items():
+        lines.insert(1, "* Generated by benches/gen_decks.py; edit the generator, not this file.")
+        text = "\n".join(lines) + "\n"
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "benches")

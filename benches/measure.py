@@ -1,0 +1,486 @@
+# Waveform measures for the persist8t benches
+
+import contextlib
+import io
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+WORDS = 16
+WORD_BITS = 16
+ADDRESS_BITS = 4
+NS = 1e-9
+
+# Sample read data this long before the next clock edge
+READ_SAMPLE_LEAD = 0.5 * NS
+
+# A read in the last cycle is sampled at the table end, which must leave the data this long to settle
+LAST_READ_MINIMUM = 15 * NS
+
+# Word line level that counts as a fault on a line that must stay off
+WORDLINE_FAULT_LEVEL = 0.1
+
+# Rises this small on a transfer curve are simulator noise, not a fold in the curve
+CURVE_NOISE = 1e-4
+
+CASES = ("0after1", "1after0", "1after1")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Table loading
+
+def normalise(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.rsplit(".", 1)[-1]
+
+
+def load_table(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+
+    lines = text.splitlines()
+    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path} is empty")
+
+    # check names
+    header, rows = numbered[0], numbered[1:]
+    raw_names = header[1].split()
+    names = [normalise(name) for name in raw_names]
+    if len(names) < 2:
+        raise MeasureError(f"{path}: the first line must name the scale and at least one vector")
+    seen = {}
+    for raw, name in zip(raw_names, names):
+        if name in seen:
+            raise MeasureError(f"{path}: columns {seen[name]} and {raw} both read as {name}")
+        seen[name] = raw
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} data rows, too few to measure")
+
+    # Parse with numpy first and walk the rows only when it fails, because a walk takes seconds on a long run.
+    try:
+        data = np.loadtxt(io.StringIO(text), skiprows=header[0], comments=None, ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1] != len(names):
+        for number, line in rows:
+            fields = line.split()
+            if len(fields) != len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} values where the header names {len(names)}")
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        raise MeasureError(f"{path}: rows cannot be read as numbers")
+
+    # check values and scale
+    bad = np.flatnonzero(~np.isfinite(data).all(axis=1))
+    if bad.size:
+        raise MeasureError(f"{path}:{rows[bad[0]][0]}: value is not finite")
+    stalled = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    if stalled.size:
+        raise MeasureError(f"{path}:{rows[stalled[0] + 1][0]}: {names[0]} does not increase")
+
+    return Table(path, names, data)
+
+
+class Table:
+    def __init__(self, path, names, data):
+        self.path = path
+        self.names = names
+        self.columns = {name: np.ascontiguousarray(data[:, index]) for index, name in enumerate(names)}
+        self.time = self.columns[names[0]]
+        self._crossings = {}
+
+    def require(self, names):
+        missing = [name for name in names if name not in self.columns]
+        if missing:
+            raise MeasureError(f"{self.path} has no column {', '.join(missing)}")
+
+    def column(self, name):
+        self.require([name])
+        return self.columns[name]
+
+    def value(self, name, at):
+        return np.interp(at, self.time, self.column(name))
+
+    def crossings(self, name, threshold, start=-math.inf, stop=math.inf):
+        """Interpolated crossing times in [start, stop), with +1 for upward and -1 for downward."""
+        key = (name, threshold)
+        if key not in self._crossings:
+            values = self.column(name)
+            above = values >= threshold
+            index = np.flatnonzero(above[1:] != above[:-1])
+            fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+            times = self.time[index] + fraction * (self.time[index + 1] - self.time[index])
+            self._crossings[key] = (times, np.where(above[index + 1], 1, -1))
+        times, directions = self._crossings[key]
+        first, last = np.searchsorted(times, [start, stop], side="left")
+        return times[first:last], directions[first:last]
+
+    def peak(self, name, start, stop):
+        values = self.column(name)
+        first, last = np.searchsorted(self.time, [start, stop], side="right")
+        inside = values[first:last]
+        ends = self.value(name, np.array([start, stop]))
+        return max(inside.max(initial=-math.inf), ends.max())
+
+    def first_reach(self, name, threshold, rising, start, stop):
+        """Time in [start, stop) at which the signal is first at or above (rising) or below the threshold."""
+        level = self.value(name, start)
+        if (level >= threshold) == rising:
+            return start
+        times, directions = self.crossings(name, threshold, start, stop)
+        match = times[directions == (1 if rising else -1)]
+        return match[0] if match.size else None
+
+
+# Clock cycles
+
+@dataclass
+class Cycle:
+    edge: float
+    end: float
+    last: bool
+    ready: bool
+    enable: bool
+    write_enable: bool
+    address: int
+    data: int
+
+    @property
+    def is_write(self):
+        return self.ready and self.enable and self.write_enable
+
+    @property
+    def is_read(self):
+        return self.ready and self.enable and not self.write_enable
+
+
+def bus_names(stem, width):
+    return [f"{stem}{bit}" for bit in range(width)]
+
+
+def word_lines():
+    return bus_names("rwl", WORDS) + bus_names("wwl", WORDS)
+
+
+def sample_word(table, stem, width, at, vdd):
+    word = 0
+    for bit, name in enumerate(bus_names(stem, width)):
+        if table.value(name, at) >= vdd / 2:
+            word |= 1 << bit
+    return word
+
+
+def find_cycles(table, vdd):
+    table.require(["clk", "ready", "ce", "we"] + bus_names("a", ADDRESS_BITS) + bus_names("d", WORD_BITS))
+    times, directions = table.crossings("clk", vdd / 2)
+    edges = times[directions > 0]
+    if not edges.size:
+        raise MeasureError(f"{table.path}: clk never rises through {vdd / 2:.3g} V")
+    ends = np.append(edges[1:], table.time[-1])
+
+    cycles = []
+    for index, (edge, end) in enumerate(zip(edges, ends)):
+        cycles.append(Cycle(
+            edge=edge,
+            end=end,
+            last=index == len(edges) - 1,
+            ready=table.value("ready", edge) >= vdd / 2,
+            enable=table.value("ce", edge) >= vdd / 2,
+            write_enable=table.value("we", edge) >= vdd / 2,
+            address=sample_word(table, "a", ADDRESS_BITS, edge, vdd),
+            data=sample_word(table, "d", WORD_BITS, edge, vdd),
+        ))
+    return cycles
+
+
+def falling_edge(table, vdd, cycle):
+    times, directions = table.crossings("clk", vdd / 2, cycle.edge, cycle.end)
+    falls = times[directions < 0]
+    return falls[0] if falls.size else None
+
+
+# Read checking
+
+@dataclass
+class Read:
+    cycle: Cycle
+    expected: int | None
+    observed: int
+
+    @property
+    def errors(self):
+        if self.expected is None:
+            return WORD_BITS
+        return (self.expected ^ self.observed).bit_count()
+
+
+def check_reads(table, vdd, cycles):
+    table.require(bus_names("q", WORD_BITS))
+    memory = {}
+    reads = []
+    for cycle in cycles:
+        if cycle.is_write:
+            memory[cycle.address] = cycle.data
+        elif cycle.is_read:
+            if not cycle.last:
+                sample = cycle.end - READ_SAMPLE_LEAD
+            elif cycle.end - cycle.edge >= LAST_READ_MINIMUM:
+                sample = cycle.end
+            else:
+                raise MeasureError(
+                    f"{table.path}: the table ends {(cycle.end - cycle.edge) / NS:.3g} ns after the last read edge, "
+                    f"under the {LAST_READ_MINIMUM / NS:.3g} ns that read needs")
+            observed = sample_word(table, "q", WORD_BITS, sample, vdd)
+            reads.append(Read(cycle, memory.get(cycle.address), observed))
+    if not reads:
+        raise MeasureError(f"{table.path}: no read cycle")
+    return reads
+
+
+def bit_settle(table, bit, expected, vdd, cycle):
+    """Whether Q bit ends the cycle at the expected level, and when it last crossed towards it."""
+    name = f"q{bit}"
+    times, directions = table.crossings(name, vdd / 2, cycle.edge, cycle.end)
+    if times.size:
+        final = directions[-1] > 0
+    else:
+        final = table.value(name, cycle.edge) >= vdd / 2
+    toward = times[directions == (1 if expected else -1)]
+    return final == bool(expected), (toward[-1] if toward.size else cycle.edge)
+
+
+# Word line checks
+
+def wordline_faults(table, cycles):
+    table.require(word_lines())
+    faults = 0
+    for cycle in cycles:
+        if cycle.is_read:
+            selected = f"rwl{cycle.address}"
+        elif cycle.is_write:
+            selected = f"wwl{cycle.address}"
+        else:
+            selected = None
+
+        # count write lines during a read, then any line off its own cycle
+        if cycle.is_read and any(
+                table.peak(name, cycle.edge, cycle.end) > WORDLINE_FAULT_LEVEL for name in bus_names("wwl", WORDS)):
+            faults += 1
+        if any(table.peak(name, cycle.edge, cycle.end) > WORDLINE_FAULT_LEVEL
+               for name in word_lines() if name != selected):
+            faults += 1
+    return faults
+
+
+def order_margin(table, vdd, cycles):
+    table.require(word_lines() + ["pre_n", "latch_en"])
+    low, high = 0.1 * vdd, 0.9 * vdd
+    margins = []
+    for cycle in cycles:
+        start, stop = cycle.edge, cycle.end
+
+        # time the first word line against precharge release
+        release = table.first_reach("pre_n", high, True, start, stop)
+        opened = [time for name in word_lines()
+                  if (time := table.first_reach(name, low, True, start, stop)) is not None]
+        if opened:
+            margins.append(min(opened) - (stop if release is None else release))
+
+        # time word line and latch closing against precharge restart
+        fall = falling_edge(table, vdd, cycle)
+        if fall is None or release is None:
+            continue
+        restart = table.first_reach("pre_n", high, False, release, stop)
+        if restart is None:
+            continue
+
+        # Take a line that closed before the falling edge as closing at the edge, so the margin is never
+        # credited with time the clock did not give.
+        closed = fall
+        for name in word_lines() + ["latch_en"]:
+            if table.value(name, stop) >= low:
+                closed = max(closed, stop)
+                continue
+            times, directions = table.crossings(name, low, start, stop)
+            falls = times[directions < 0]
+            if falls.size:
+                closed = max(closed, falls[-1])
+        margins.append(restart - closed)
+
+    if not margins:
+        raise MeasureError(f"{table.path}: no word line or precharge activity to time")
+    return min(margins) / NS
+
+
+# Bench figures
+
+def function_figures(table, vdd):
+    cycles = find_cycles(table, vdd)
+    reads = check_reads(table, vdd, cycles)
+    yield "bit_errors", sum(read.errors for read in reads)
+    yield "reads", len(reads)
+    yield "wordline_faults", wordline_faults(table, cycles)
+    yield "order_margin_ns", order_margin(table, vdd, cycles)
+
+
+def wake_figures(table, vdd):
+    cycles = find_cycles(table, vdd)
+    reads = check_reads(table, vdd, cycles)
+    yield "bit_errors", sum(read.errors for read in reads)
+    yield "reads", len(reads)
+
+    # find the wake request
+    times, directions = table.crossings("sleep", vdd / 2)
+    falls = times[directions < 0]
+    if not falls.size:
+        raise MeasureError(f"{table.path}: sleep never falls through {vdd / 2:.3g} V")
+    wake = falls[-1]
+    wake_reads = [read for read in reads if read.cycle.edge > wake]
+    if not wake_reads:
+        raise MeasureError(f"{table.path}: no read after sleep falls at {wake / NS:.3f} ns")
+    yield "sleep_errors", sum(read.errors for read in wake_reads)
+
+    # time the first wake read that returns its word
+    first = next((read for read in wake_reads if read.errors == 0), None)
+    if first is None:
+        raise MeasureError(f"{table.path}: no read after wake returns its word")
+    settled = max(bit_settle(table, bit, (first.expected >> bit) & 1, vdd, first.cycle)[1]
+                  for bit in range(WORD_BITS))
+    yield "first_read_ns", (settled - wake) / NS
+
+
+def read_access_figures(table, vdd):
+    cycles = find_cycles(table, vdd)
+    reads = check_reads(table, vdd, cycles)
+    worst = {case: [None] * WORD_BITS for case in CASES}
+    previous = None
+    for read in reads:
+        edge = read.cycle.edge
+        if read.expected is None:
+            raise MeasureError(f"{table.path}: the read at {edge / NS:.3f} ns is of word {read.cycle.address}, "
+                               "never written")
+        for bit in range(WORD_BITS):
+            new = (read.expected >> bit) & 1
+            correct, settled = bit_settle(table, bit, new, vdd, read.cycle)
+            if not correct:
+                raise MeasureError(f"{table.path}: q{bit} ends the read at {edge / NS:.3f} ns at {1 - new}, not {new}")
+            if previous is None:
+                continue
+            case = {(1, 0): "0after1", (0, 1): "1after0", (1, 1): "1after1"}.get(((previous >> bit) & 1, new))
+            if case is None:
+                continue
+            access = settled - edge
+            if worst[case][bit] is None or access > worst[case][bit]:
+                worst[case][bit] = access
+        previous = read.expected
+
+    # check coverage
+    gaps = [f"{case} on q{bit}" for case in CASES for bit in range(WORD_BITS) if worst[case][bit] is None]
+    if gaps:
+        raise MeasureError(f"{table.path}: no read covers {', '.join(gaps)}")
+
+    case_worst = {case: max(worst[case]) / NS for case in CASES}
+    yield "access_ns", max(case_worst.values())
+    for case in CASES:
+        yield f"access_{case}_ns", case_worst[case]
+
+
+def transfer_curve(x, y):
+    """Rotate a falling curve by 45 degrees, giving v along u with u increasing."""
+    u = (x - y) / math.sqrt(2)
+    v = (x + y) / math.sqrt(2)
+    if u[0] > u[-1]:
+        u, v = u[::-1], v[::-1]
+    return u, v
+
+
+def hold_snm_figures(table):
+    table.require(["vin", "out1", "out2"])
+    vin, outputs = table.column("vin"), {name: table.column(name) for name in ("out1", "out2")}
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError(f"{table.path}: vin does not increase along the sweep")
+    for name, values in outputs.items():
+        rise = np.diff(values).max()
+        if rise > CURVE_NOISE:
+            raise MeasureError(f"{table.path}: {name} rises by {rise * 1e3:.3g} mV, not a falling transfer curve")
+
+    # Clip the noise-level rises, so each rotated curve has one value per position.
+    out1 = np.minimum.accumulate(outputs["out1"])
+    out2 = np.minimum.accumulate(outputs["out2"])
+
+    # rotate both curves
+    u1, v1 = transfer_curve(vin, out1)
+    u2, v2 = transfer_curve(out2, vin)
+    low, high = max(u1[0], u2[0]), min(u1[-1], u2[-1])
+    if low >= high:
+        raise MeasureError(f"{table.path}: the two transfer curves do not overlap")
+    grid = np.union1d(u1, u2)
+    grid = grid[(grid >= low) & (grid <= high)]
+
+    # The diagonal gap between the curves is the largest square's diagonal.
+    gap = (np.interp(grid, u1, v1) - np.interp(grid, u2, v2)) / math.sqrt(2)
+    upper_left, lower_right = gap.max(), -gap.min()
+    for lobe, side in (("upper-left", upper_left), ("lower-right", lower_right)):
+        if side <= 0:
+            raise MeasureError(f"{table.path}: the butterfly has no {lobe} lobe")
+
+    yield "snm_mv", upper_left * 1e3
+    yield "snm_lower_right_mv", lower_right * 1e3
+    yield "snm_min_mv", min(upper_left, lower_right) * 1e3
+
+
+# Post script support
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_VDD is '{text}', not a supply in volts") from None
+    if not 0 < vdd < 10:
+        raise MeasureError(f"SIGNOFF_VDD is {vdd}, not a supply in volts")
+    return vdd
+
+
+def open_table(filename):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    table = load_table(Path(folder) / filename)
+    print(f"{filename}: {len(table.time)} rows, {len(table.names)} columns", file=sys.stderr)
+    return table
+
+
+def format_figure(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {format_figure(value)}", flush=True)
+
+
+@contextlib.contextmanager
+def reported_failures(script):
+    try:
+        yield
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        sys.exit(1)

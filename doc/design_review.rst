@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second set of cases came later from a reading of the plan alone, without simulation. Each finding below is a failing case against the plan, with the fix that went into the design and the test or run in this project that covers it. Where the part that covers a finding is not built yet, the finding names that part, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - One row select gated by "read or write" raises WWL in every read, with WBL and WBLB floating high. That is a 6T read on a cell sized for hold and write alone.
+     - high
+     - Each row has one gate with ``rd_en`` for RWL and a separate gate with ``wr_en`` for WWL (``row_decoder``).
+     - ``function`` bench, row ``function_wordlines`` at every corner: no WWL above 0.1 V in a read cycle and no unselected word line above 0.1 V.
+   * - 2
+     - Precharge from one delayed clock tap overlaps the word lines at the rising edge, so the read stack fights the precharge and every write burns crowbar current.
+     - medium
+     - Non-overlapping precharge in ``control``: off from an early tap at the rising edge, on from a late tap at the falling edge.
+     - ``function`` bench, row ``function_precharge_order`` at every corner (precharge off before a word line reaches 10 %, word line off and latch closed before precharge on), and ``read_access`` at ss.
+   * - 3
+     - The read latch opens while RBL is still precharged, so Q dips at the start of a read, and a first-crossing access measure times the dip.
+     - medium
+     - Access is the last 50 % crossing of Q towards its new value, worst over bits and over 0-after-1, 1-after-0 and 1-after-1.
+     - The access measurement's own tests in ``tests/test_measure.py``, with a synthetic Q that dips through 50 % before it settles.
+   * - 4
+     - In a 10 ns read phase the adverse cells move RBL by microvolts, so ``rbl_margin`` passes with or without the keeper.
+     - high
+     - ``rbl_margin`` holds CLK high for 1 ms before the latch closes.
+     - ``rbl_margin`` at ff. The planted keeper fault is not built yet and is listed in ``signoff/pending``.
+   * - 5
+     - ``d_cosim`` holds its outputs at 0 during the operating point, so active-high sleep controls would judge retention at full supply.
+     - high
+     - Every sequencer output is an active-high enable whose 0 is sleep. The header gate is driven through a kit inverter.
+     - ``retention`` prints the header gate voltage at its operating point, row ``retention_header_gate`` (within 50 mV of VDD) at every corner.
+   * - 6
+     - A ``WAKE_CYCLES`` of 0 still gives a correct read, so the wake rows cannot catch that fault.
+     - high
+     - The fault aims at the sequencer bench, which checks READY on the third falling edge from its own count.
+     - Sequencer bench and the fault: not built yet, listed in ``signoff/pending``.
+   * - 7
+     - With staggered sleep entry, a host that stops the clock once READY falls leaves the array at full supply.
+     - medium
+     - All four sequencer outputs fall together at the first falling edge with SLEEP = 1 (``rtl/power_sequencer.sv``).
+     - ``wake`` stops the clock right after the entry edge. The sequencer bench case is not built yet and is listed.
+   * - 8
+     - At ss and sf, 0 C, the default gmin of 1e-12 S carries more current than the array leaks, and the retention level comes out about 0.1 V low.
+     - medium
+     - The retention, wake and leakage decks set gmin to 1e-15 S.
+     - Row ``retention_gmin`` at every corner: the retention level moves by less than 5 mV when gmin drops to 1e-16 S.
+   * - 9
+     - This kit's ``sf`` section makes the NMOS fast and the PMOS slow, so a write margin sized at sf is sized at its easiest corner.
+     - high
+     - Write margin is sized at fs and hold at sf.
+     - ``write_margin`` DC bench at every corner, row ``write_margin``, and the ``function`` row at fs.
+   * - 10
+     - The CPU estimate left out faults and the core's own configuration, and a whole run misses the 30-minute aim on 2 cores.
+     - medium
+     - The clock stops during sleep, and faults aim at one-corner rows.
+     - The CI log prints each bench's time, and the README quotes the measured total.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - At sleep entry the falling edge clears ``bl_on`` while a write's WWL is still high for about 1 ns. Parking both write bit lines at 0 then pulls the stored 1 down through the open access devices.
+     - high
+     - ``park`` rises only when ``bl_on`` is 0 and the late clock tap is low, which is after the word lines are off.
+     - ``wake`` writes the last word in the cycle that enters sleep and reads every word back after the wake (row ``sleep_data`` at every corner).
+   * - 2
+     - Taking the smaller butterfly lobe in each sample folds the distribution, so mean minus 4 sigma overstates the hold margin.
+     - high
+     - ``retention`` reports the same lobe (upper left) in every sample.
+     - The lobe tests in ``tests/test_measure.py`` with unequal lobes in both orders.
+   * - 3
+     - ``read_access`` runs on the schematic core, so once the core is drawn and its ``cw_*`` loads go, the row would pass without wire load.
+     - medium
+     - The core keeps its estimated ``cw_*`` loads until it is drawn. Once drawn, ``read_access`` must use the extracted core and fail if that netlist is missing.
+     - Not built yet: the core layout and the extracted ``read_access`` are listed in ``signoff/pending``.
+   * - 4
+     - A read accepted in the cycle that enters sleep has Q forced to 0 half a cycle later, so a host that captures Q at the next rising edge takes 0.
+     - medium
+     - The port table forbids a read while SLEEP = 1, and the timed model is to flag one.
+     - The README's port table states the rule. The model's flag is not built yet and is listed.

@@ -1,0 +1,453 @@
+# Bench measure tests
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+PERIOD = 20.0
+FIRST_EDGE = 5.0
+RAMP = 0.1
+
+# Default event times in ns, from the rising edge or, for the closing events, from the falling edge
+TIMING = {
+    "release": 0.3,
+    "line_on": 0.8,
+    "latch_on": 2.0,
+    "access": 2.0,
+    "line_off": 0.2,
+    "latch_off": 0.3,
+    "restart": 0.6,
+}
+
+# Margins of the default timing, from the 10 % and 90 % points of the ramps
+RISING_MARGIN = (0.8 - 0.04) - (0.3 + 0.04)
+FALLING_MARGIN = (0.6 - 0.04) - (0.3 + 0.04)
+
+
+# Waveform building
+
+class Waves:
+    def __init__(self):
+        self.base = {}
+        self.extra = []
+
+    def ramp(self, name, middle, value):
+        points = self.base.setdefault(name, [(0.0, 0.0)])
+        old = points[-1][1]
+        if value != old:
+            points += [(middle - RAMP / 2, old), (middle + RAMP / 2, value)]
+
+    def pulse(self, name, rise, fall, height):
+        self.extra.append((name, [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, height),
+                                  (fall - RAMP / 2, height), (fall + RAMP / 2, 0.0)]))
+
+    def write(self, path, end, names=None):
+        names = names or sorted(self.base)
+        points = [point for name in names for point in self.base.get(name, [])]
+        points += [point for _, pulse in self.extra for point in pulse]
+
+        # Round the breakpoints, so two that print alike do not stall the time column.
+        grid = np.unique(np.round([0.0, end] + [time for time, _ in points if time <= end], 6))
+        columns = [grid * 1e-9]
+        for name in names:
+            times, values = zip(*self.base.get(name, [(0.0, 0.0)]))
+            column = np.interp(grid, times, values)
+            for pulse_name, pulse in self.extra:
+                if pulse_name == name:
+                    column += np.interp(grid, *zip(*pulse), left=0.0, right=0.0)
+            columns.append(column)
+        header = ["time"] + [f"v({name})" if name in ("clk", "sleep", "vin") else f"v(xdut.{name})" for name in names]
+        np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(header), comments="")
+        return path
+
+
+@dataclass
+class Op:
+    kind: str
+    address: int = 0
+    data: int = 0
+    ready: int = 1
+    shown: int | None = None
+    access: dict = field(default_factory=dict)
+    timing: dict = field(default_factory=dict)
+
+
+def write(address, data):
+    return Op("write", address, data)
+
+
+def read(address, **options):
+    return Op("read", address, **options)
+
+
+def idle():
+    return Op("idle")
+
+
+def edge_of(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def build(ops):
+    waves = Waves()
+    for name in ["clk", "ready", "ce", "we", "pre_n", "latch_en"] + measure.word_lines() + \
+            measure.bus_names("a", 4) + measure.bus_names("d", 16) + measure.bus_names("q", 16):
+        waves.base[name] = [(0.0, 0.0)]
+    stored, shown = {}, 0
+
+    for index, op in enumerate(ops):
+        edge = edge_of(index)
+        fall = edge + PERIOD / 2
+        timing = TIMING | op.timing
+        active = op.ready and op.kind != "idle"
+
+        # drive clock and inputs
+        waves.ramp("clk", edge, VDD)
+        waves.ramp("clk", fall, 0.0)
+        waves.ramp("ready", edge - 3, VDD * op.ready)
+        waves.ramp("ce", edge - 3, VDD * (op.kind != "idle"))
+        waves.ramp("we", edge - 3, VDD * (op.kind == "write"))
+        for bit in range(4):
+            waves.ramp(f"a{bit}", edge - 3, VDD * ((op.address >> bit) & 1))
+        for bit in range(16):
+            waves.ramp(f"d{bit}", edge - 3, VDD * ((op.data >> bit) & 1))
+
+        # drive precharge and word line
+        waves.ramp("pre_n", edge + timing["release"], VDD)
+        waves.ramp("pre_n", fall + timing["restart"], 0.0)
+        if active:
+            line = f"{'rwl' if op.kind == 'read' else 'wwl'}{op.address}"
+            waves.ramp(line, edge + timing["line_on"], VDD)
+            waves.ramp(line, fall + timing["line_off"], 0.0)
+
+        # drive read data
+        if active and op.kind == "read":
+            waves.ramp("latch_en", edge + timing["latch_on"], VDD)
+            waves.ramp("latch_en", fall + timing["latch_off"], 0.0)
+            word = stored.get(op.address, 0) if op.shown is None else op.shown
+            for bit in range(16):
+                if (word ^ shown) >> bit & 1:
+                    waves.ramp(f"q{bit}", edge + op.access.get(bit, timing["access"]), VDD * ((word >> bit) & 1))
+            shown = word
+        if active and op.kind == "write":
+            stored[op.address] = op.data
+
+    return waves, edge_of(len(ops))
+
+
+def table_of(path, waves, end):
+    return measure.load_table(waves.write(path, end))
+
+
+def figures(generator):
+    return dict(generator)
+
+
+def run_post(script, folder, vdd=VDD):
+    env = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd)}
+    result = subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in values.items()}
+
+
+CHECKERBOARD = [write(0, 0x5555), write(3, 0xAAAA), idle(), read(0), read(3)]
+
+
+# Loader
+
+def test_loader_normalises_names(tmp_path):
+    path = tmp_path / "names.dat"
+    path.write_text(" time  v(CLK)  v(xdut.xrow.RWL3)  out1\n 0 0 1 2\n 1e-9 1 1 2\n")
+    table = measure.load_table(path)
+    assert table.names == ["time", "clk", "rwl3", "out1"]
+    assert table.value("rwl3", 0.5e-9) == 1.0
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "empty"),
+    ("time v(clk)\n", "too few"),
+    ("time v(clk)\n0 0\n1e-9 0.5x\n2e-9 1\n", "not a number"),
+    ("time v(clk) v(ce)\n0 0 0\n1e-9 1\n2e-9 1 1\n", "2 values"),
+    ("time v(clk)\n0 0\n1e-9 nan\n2e-9 1\n", "not finite"),
+    ("time v(clk)\n0 0\n1e-9 1\n1e-9 1\n", "does not increase"),
+    ("time v(clk) v(xdut.clk)\n0 0 0\n1e-9 1 1\n", "both read as clk"),
+])
+def test_loader_rejects_bad_tables(tmp_path, text, reason):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=reason):
+        measure.load_table(path)
+
+
+def test_loader_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.load_table(tmp_path / "absent.dat")
+
+
+# Bit-error checker and word lines
+
+def test_function_clean_pattern(tmp_path):
+    table = table_of(tmp_path / "function.dat", *build(CHECKERBOARD))
+    result = figures(measure.function_figures(table, VDD))
+    assert result["bit_errors"] == 0
+    assert result["reads"] == 2
+    assert result["wordline_faults"] == 0
+    assert result["order_margin_ns"] == pytest.approx(min(RISING_MARGIN, FALLING_MARGIN), abs=1e-6)
+
+
+def test_function_counts_one_flipped_bit(tmp_path):
+    ops = CHECKERBOARD[:3] + [read(0, shown=0x5555 ^ 0x0080), read(3)]
+    table = table_of(tmp_path / "function.dat", *build(ops))
+    assert figures(measure.function_figures(table, VDD))["bit_errors"] == 1
+
+
+def test_function_counts_unwritten_word_as_sixteen_errors(tmp_path):
+    ops = CHECKERBOARD + [read(7, shown=0)]
+    table = table_of(tmp_path / "function.dat", *build(ops))
+    assert figures(measure.function_figures(table, VDD))["bit_errors"] == 16
+
+
+def test_function_needs_a_read(tmp_path):
+    table = table_of(tmp_path / "function.dat", *build(CHECKERBOARD[:3]))
+    with pytest.raises(MeasureError, match="no read cycle"):
+        figures(measure.function_figures(table, VDD))
+
+
+def test_last_read_needs_time_to_settle(tmp_path):
+    waves, end = build(CHECKERBOARD)
+    table = table_of(tmp_path / "function.dat", waves, end - 10)
+    with pytest.raises(MeasureError, match="after the last read edge"):
+        figures(measure.function_figures(table, VDD))
+
+
+@pytest.mark.parametrize("line, cycle, height, faults", [
+    ("rwl5", 3, 0.15, 1),
+    ("rwl5", 3, 0.09, 0),
+    ("rwl0", 3, 0.15, 0),
+    ("wwl3", 0, 0.15, 1),
+    ("rwl0", 2, 0.15, 1),
+    ("wwl9", 4, 0.15, 2),
+])
+def test_wordline_bumps(tmp_path, line, cycle, height, faults):
+    waves, end = build(CHECKERBOARD)
+    waves.pulse(line, edge_of(cycle) + 4, edge_of(cycle) + 5, height)
+    table = table_of(tmp_path / "function.dat", waves, end)
+    assert measure.wordline_faults(table, measure.find_cycles(table, VDD)) == faults
+
+
+@pytest.mark.parametrize("cycle", [0, 4])
+def test_order_margin_takes_worst_falling_edge(tmp_path, cycle):
+    ops = [write(0, 0x5555), write(3, 0xAAAA), idle(), read(0), read(3)]
+    ops[cycle].timing = {"latch_off": 0.5, "line_off": 0.5}
+    table = table_of(tmp_path / "function.dat", *build(ops))
+    expected = (0.6 - 0.04) - (0.5 + 0.04)
+    assert measure.order_margin(table, VDD, measure.find_cycles(table, VDD)) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("cycle", [0, 4])
+def test_order_margin_takes_worst_rising_edge(tmp_path, cycle):
+    ops = [write(0, 0x5555), write(3, 0xAAAA), idle(), read(0), read(3)]
+    ops[cycle].timing = {"release": 0.6}
+    table = table_of(tmp_path / "function.dat", *build(ops))
+    expected = (0.8 - 0.04) - (0.6 + 0.04)
+    assert measure.order_margin(table, VDD, measure.find_cycles(table, VDD)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_order_margin_counts_a_latch_that_reopens(tmp_path):
+    waves, end = build(CHECKERBOARD)
+    fall = edge_of(4) + PERIOD / 2
+    waves.pulse("latch_en", fall + 0.45, fall + 0.5, VDD)
+    table = table_of(tmp_path / "function.dat", waves, end)
+    expected = (0.6 - 0.04) - (0.5 + 0.04)
+    assert measure.order_margin(table, VDD, measure.find_cycles(table, VDD)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_order_margin_goes_negative_on_early_word_line(tmp_path):
+    ops = [write(0, 0x5555), read(0, timing={"line_on": 0.1})]
+    table = table_of(tmp_path / "function.dat", *build(ops))
+    expected = (0.1 - 0.04) - (0.3 + 0.04)
+    assert measure.order_margin(table, VDD, measure.find_cycles(table, VDD)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_function_needs_every_word_line(tmp_path):
+    waves, end = build(CHECKERBOARD)
+    names = [name for name in waves.base if name != "wwl12"]
+    table = measure.load_table(waves.write(tmp_path / "function.dat", end, names))
+    with pytest.raises(MeasureError, match="no column wwl12"):
+        measure.wordline_faults(table, measure.find_cycles(table, VDD))
+
+
+# Wake
+
+def wake_bench(tmp_path, wake_reads):
+    ops = [write(0, 0x1234), write(1, 0xBEEF), read(1), idle(), read(0, ready=0)] + wake_reads
+    waves, end = build(ops)
+    waves.ramp("sleep", 1, VDD)
+    waves.ramp("sleep", 2, 0.0)
+    waves.ramp("sleep", edge_of(3) - 5, VDD)
+    waves.ramp("sleep", edge_of(3) + 5, 0.0)
+    return table_of(tmp_path / "wake.dat", waves, end), edge_of(3) + 5
+
+
+@pytest.mark.parametrize("wake_reads, sleep_errors, settled", [
+    ([read(0), read(1)], 0, (5, 2.0)),
+    ([read(0, access={4: 2.6}), read(1)], 0, (5, 2.6)),
+    ([read(0, shown=0x1234 ^ 0x8000), read(1)], 1, (6, 2.0)),
+])
+def test_wake_first_correct_read(tmp_path, wake_reads, sleep_errors, settled):
+    table, wake = wake_bench(tmp_path, wake_reads)
+    result = figures(measure.wake_figures(table, VDD))
+    assert result["reads"] == 3
+    assert result["sleep_errors"] == sleep_errors
+    assert result["first_read_ns"] == pytest.approx(edge_of(settled[0]) + settled[1] - wake, abs=1e-6)
+
+
+def test_wake_needs_a_read_after_sleep(tmp_path):
+    table, _ = wake_bench(tmp_path, [idle()])
+    with pytest.raises(MeasureError, match="no read after sleep"):
+        figures(measure.wake_figures(table, VDD))
+
+
+def test_wake_needs_sleep_to_fall(tmp_path):
+    waves, end = build(CHECKERBOARD)
+    waves.ramp("sleep", 1.0, VDD)
+    table = table_of(tmp_path / "wake.dat", waves, end)
+    with pytest.raises(MeasureError, match="sleep never falls"):
+        figures(measure.wake_figures(table, VDD))
+
+
+# Read access
+
+def access_ops(slow=None):
+    ops = [write(0, 0x0000), write(1, 0xFFFF), read(1), read(0), read(1), read(0), read(1), read(1)]
+    if slow is not None:
+        ops[slow].access = {5: 2.7}
+    return ops
+
+
+@pytest.mark.parametrize("slow, case", [(3, "0after1"), (5, "0after1"), (4, "1after0"), (6, "1after0")])
+def test_read_access_worst_case(tmp_path, slow, case):
+    table = table_of(tmp_path / "read_access.dat", *build(access_ops(slow)))
+    result = figures(measure.read_access_figures(table, VDD))
+    expected = {"0after1": 2.0, "1after0": 2.0, "1after1": 0.0} | {case: 2.7}
+    assert result["access_ns"] == pytest.approx(2.7, abs=1e-6)
+    for name, value in expected.items():
+        assert result[f"access_{name}_ns"] == pytest.approx(value, abs=1e-6)
+
+
+def test_read_access_times_the_last_crossing(tmp_path):
+    waves, end = build(access_ops())
+    edge = edge_of(7)
+    waves.pulse("q9", edge + 0.1, edge + 0.8, -VDD)
+    waves.pulse("q9", edge + 1.5, edge + 3.0, -VDD)
+    table = table_of(tmp_path / "read_access.dat", waves, end)
+    result = figures(measure.read_access_figures(table, VDD))
+    assert result["access_1after1_ns"] == pytest.approx(3.0, abs=1e-6)
+    assert result["access_ns"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_read_access_rejects_wrong_read(tmp_path):
+    ops = access_ops()
+    ops[6].shown = 0xFFFE
+    table = table_of(tmp_path / "read_access.dat", *build(ops))
+    with pytest.raises(MeasureError, match="q0 ends the read"):
+        figures(measure.read_access_figures(table, VDD))
+
+
+def test_read_access_needs_every_case(tmp_path):
+    table = table_of(tmp_path / "read_access.dat", *build(access_ops()[:-1]))
+    with pytest.raises(MeasureError, match="1after1 on q0"):
+        figures(measure.read_access_figures(table, VDD))
+
+
+# Hold SNM
+
+def butterfly(path, out1, out2, steps=(0.5, 0.6)):
+    vin = np.union1d(np.linspace(0.0, 1.0, 1001), [threshold - 1e-6 for threshold in steps])
+    rows = np.column_stack([vin, vin, out1(vin), out2(vin)])
+    np.savetxt(path, rows, fmt="%.12e", header="v-sweep v(vin) v(out1) v(out2)", comments="")
+    return path
+
+
+def step(threshold):
+    return lambda vin: np.where(vin < threshold - 1e-7, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("first, second, upper_left, lower_right", [
+    (0.6, 0.5, 500.0, 400.0),
+    (0.5, 0.6, 400.0, 500.0),
+])
+def test_snm_of_step_inverters(tmp_path, first, second, upper_left, lower_right):
+    table = measure.load_table(butterfly(tmp_path / "butterfly.dat", step(first), step(second)))
+    result = figures(measure.hold_snm_figures(table))
+    assert result["snm_mv"] == pytest.approx(upper_left, abs=1e-3)
+    assert result["snm_lower_right_mv"] == pytest.approx(lower_right, abs=1e-3)
+    assert result["snm_min_mv"] == pytest.approx(400.0, abs=1e-3)
+
+
+def test_snm_rejects_folded_curve(tmp_path):
+    def folded(vin):
+        return step(0.5)(vin) + 0.1 * ((vin > 0.7) & (vin < 0.8))
+
+    table = measure.load_table(butterfly(tmp_path / "butterfly.dat", step(0.6), folded))
+    with pytest.raises(MeasureError, match="out2 rises"):
+        figures(measure.hold_snm_figures(table))
+
+
+def test_snm_rejects_missing_lobe(tmp_path):
+    def weak(vin):
+        return 0.3 * (1.0 - vin)
+
+    table = measure.load_table(butterfly(tmp_path / "butterfly.dat", weak, step(0.5)))
+    with pytest.raises(MeasureError, match="no upper-left lobe"):
+        figures(measure.hold_snm_figures(table))
+
+
+# Post scripts
+
+def test_post_scripts(tmp_path):
+    table_of(tmp_path / "function.dat", *build(CHECKERBOARD))
+    wake_bench(tmp_path, [read(0), read(1)])
+    table_of(tmp_path / "read_access.dat", *build(access_ops(3)))
+    butterfly(tmp_path / "butterfly.dat", step(0.6), step(0.5))
+
+    expected = {
+        "post_function.py": {"bit_errors": 0, "reads": 2, "wordline_faults": 0, "order_margin_ns": FALLING_MARGIN},
+        "post_wake.py": {"bit_errors": 0, "reads": 3, "sleep_errors": 0, "first_read_ns": 37.0},
+        "post_read_access.py": {"access_ns": 2.7, "access_0after1_ns": 2.7, "access_1after0_ns": 2.0,
+                                "access_1after1_ns": 0.0},
+        "post_retention.py": {"snm_mv": 500.0, "snm_lower_right_mv": 400.0, "snm_min_mv": 400.0},
+    }
+    for script, wanted in expected.items():
+        print(f"running {script}")
+        result, values = run_post(script, tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert values == pytest.approx(wanted, abs=1e-3)
+
+
+def test_post_script_fails_on_truncated_table(tmp_path):
+    (tmp_path / "function.dat").write_text((ROOT / "tests/cases/truncated.dat").read_text())
+    result, values = run_post("post_function.py", tmp_path)
+    assert result.returncode == 1
+    assert values == {}
+    assert "values where the header names" in result.stderr
+
+
+def test_post_script_fails_without_table(tmp_path):
+    result, values = run_post("post_read_access.py", tmp_path)
+    assert result.returncode == 1
+    assert values == {}
+    assert "cannot read" in result.stderr
