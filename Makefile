@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DECKS := function read_access power wake leakage retention
+DECKS := function read_access power wake leakage retention rbl_margin
 
 .PHONY: all test measure-test signoff clean
 

@@ -229,9 +229,10 @@ class Read:
         return (self.expected ^ self.observed).bit_count()
 
 
-def check_reads(table, vdd, cycles):
+def check_reads(table, vdd, cycles, preload=None):
+    """Each read against the last word written there, or against the preload for a word not yet written."""
     table.require(bus_names("q", WORD_BITS))
-    memory = {}
+    memory = dict(preload or {})
     reads = []
     for cycle in cycles:
         if cycle.is_write:
@@ -338,30 +339,34 @@ def function_figures(table, vdd):
     yield "order_margin_ns", order_margin(table, vdd, cycles)
 
 
-def wake_figures(table, vdd):
+def wake_figures(table, vdd, preload=None):
+    """Errors of every read after the first wake request, and the slowest wake to a correct read."""
     cycles = find_cycles(table, vdd)
-    reads = check_reads(table, vdd, cycles)
+    reads = check_reads(table, vdd, cycles, preload)
     yield "bit_errors", sum(read.errors for read in reads)
     yield "reads", len(reads)
 
-    # find the wake request
+    # find the wake requests
     times, directions = table.crossings("sleep", vdd / 2)
-    falls = times[directions < 0]
-    if not falls.size:
+    wakes = times[directions < 0]
+    if not wakes.size:
         raise MeasureError(f"{table.path}: sleep never falls through {vdd / 2:.3g} V")
-    wake = falls[-1]
-    wake_reads = [read for read in reads if read.cycle.edge > wake]
-    if not wake_reads:
-        raise MeasureError(f"{table.path}: no read after sleep falls at {wake / NS:.3f} ns")
-    yield "sleep_errors", sum(read.errors for read in wake_reads)
+    yield "sleep_errors", sum(read.errors for read in reads if read.cycle.edge > wakes[0])
 
-    # time the first wake read that returns its word
-    first = next((read for read in wake_reads if read.errors == 0), None)
-    if first is None:
-        raise MeasureError(f"{table.path}: no read after wake returns its word")
-    settled = max(bit_settle(table, bit, (first.expected >> bit) & 1, vdd, first.cycle)[1]
-                  for bit in range(WORD_BITS))
-    yield "first_read_ns", (settled - wake) / NS
+    # time each wake to the first read after it that returns its word, and keep the slowest
+    slowest = None
+    for wake in wakes:
+        wake_reads = [read for read in reads if read.cycle.edge > wake]
+        if not wake_reads:
+            raise MeasureError(f"{table.path}: no read after sleep falls at {wake / NS:.3f} ns")
+        first = next((read for read in wake_reads if read.errors == 0), None)
+        if first is None:
+            raise MeasureError(f"{table.path}: no read after the wake at {wake / NS:.3f} ns returns its word")
+        settled = max(bit_settle(table, bit, (first.expected >> bit) & 1, vdd, first.cycle)[1]
+                      for bit in range(WORD_BITS))
+        delay = (settled - wake) / NS
+        slowest = delay if slowest is None else max(slowest, delay)
+    yield "first_read_ns", slowest
 
 
 def read_access_figures(table, vdd):

@@ -295,8 +295,6 @@ def test_function_needs_every_word_line(tmp_path):
 def wake_bench(tmp_path, wake_reads):
     ops = [write(0, 0x1234), write(1, 0xBEEF), read(1), idle(), read(0, ready=0)] + wake_reads
     waves, end = build(ops)
-    waves.ramp("sleep", 1, VDD)
-    waves.ramp("sleep", 2, 0.0)
     waves.ramp("sleep", edge_of(3) - 5, VDD)
     waves.ramp("sleep", edge_of(3) + 5, 0.0)
     return table_of(tmp_path / "wake.dat", waves, end), edge_of(3) + 5
@@ -313,6 +311,53 @@ def test_wake_first_correct_read(tmp_path, wake_reads, sleep_errors, settled):
     assert result["reads"] == 3
     assert result["sleep_errors"] == sleep_errors
     assert result["first_read_ns"] == pytest.approx(edge_of(settled[0]) + settled[1] - wake, abs=1e-6)
+
+
+def test_wake_counts_errors_after_the_first_wake_only(tmp_path):
+    ops = [write(0, 0x1234), read(0, shown=0x1235), idle(), read(0), idle(), read(0, shown=0x0234)]
+    waves, end = build(ops)
+    waves.ramp("sleep", edge_of(2) - 5, VDD)
+    waves.ramp("sleep", edge_of(2) + 5, 0.0)
+    table = table_of(tmp_path / "wake.dat", waves, end)
+    result = figures(measure.wake_figures(table, VDD))
+    assert result["bit_errors"] == 2
+    assert result["sleep_errors"] == 1
+
+
+@pytest.mark.parametrize("slow_wake", [0, 1])
+def test_wake_takes_the_slowest_of_two_wakes(tmp_path, slow_wake):
+    # Two sleeps, in cycles 1 and 4. After the slow wake the first read shows bit 3 wrong and the
+    # second read returns the word; after the other wake the first read returns it.
+    wrong = 0x1234 ^ 0x0008
+    first = [read(0, shown=wrong), read(0)] if slow_wake == 0 else [read(0), read(0)]
+    second = [read(0, shown=wrong), read(0)] if slow_wake == 1 else [read(0), read(0)]
+    ops = [write(0, 0x1234), idle()] + first + [idle()] + second + [idle()]
+    waves, end = build(ops)
+    for cycle in (1, 4):
+        waves.ramp("sleep", edge_of(cycle) + 2, VDD)
+        waves.ramp("sleep", edge_of(cycle) + 8, 0.0)
+    table = table_of(tmp_path / "wake.dat", waves, end)
+    result = figures(measure.wake_figures(table, VDD))
+    # the slow wake's correct read comes one cycle later and settles 2 ns after its edge
+    assert result["first_read_ns"] == pytest.approx(edge_of(3) + 2.0 - (edge_of(1) + 8), abs=1e-6)
+    assert result["sleep_errors"] == 1
+
+
+@pytest.mark.parametrize("preload, first_shown, errors", [
+    (None, 0x00FF, None), ({0: 0x00FF}, 0x00FF, 0), ({0: 0x00FF}, 0x00FE, 1)])
+def test_wake_reads_the_preload(tmp_path, preload, first_shown, errors):
+    # word 0 is never written; its value comes from the operating point that the bench sets
+    ops = [idle(), read(0, shown=first_shown), read(0, shown=0x00FF)]
+    waves, end = build(ops)
+    waves.ramp("sleep", 1.0, VDD)
+    waves.ramp("sleep", edge_of(0) + 5, 0.0)
+    table = table_of(tmp_path / "wake.dat", waves, end)
+    if errors is None:
+        with pytest.raises(MeasureError, match="returns its word"):
+            figures(measure.wake_figures(table, VDD, preload))
+    else:
+        result = figures(measure.wake_figures(table, VDD, preload))
+        assert result["sleep_errors"] == errors
 
 
 def test_wake_needs_a_read_after_sleep(tmp_path):
