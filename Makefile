@@ -2,11 +2,13 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# a whole-macro ngspice run holds about 2.5 GB, so seven at once fit in 24 GB
+JOBS ?= 7
 DECKS := function read_access power wake leakage retention rbl_margin
 
 .PHONY: all test measure-test signoff clean
 
-all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp $(DECKS:%=benches/%.sp)
+all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/power_sequencer_xspice.sp $(DECKS:%=benches/%.sp)
 
 # sequencer for d_cosim
 build/rtl/power_sequencer.vvp: rtl/power_sequencer.sv
@@ -17,8 +19,8 @@ build/rtl/power_sequencer.vvp: rtl/power_sequencer.sv
 cells/persist8t_core.sp: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py $@
 
-cells/persist8t.sp: cells/gen_top.py
-	$(PYTHON) cells/gen_top.py $@
+cells/persist8t.sp cells/power_sequencer_xspice.sp &: cells/gen_top.py
+	$(PYTHON) cells/gen_top.py cells/persist8t.sp
 
 $(DECKS:%=benches/%.sp) &: benches/gen_decks.py
 	$(PYTHON) benches/gen_decks.py benches
@@ -34,7 +36,7 @@ measure-test:
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 clean:

@@ -102,7 +102,15 @@ def bus(name, count):
     return " ".join(f"{name}{i}" for i in range(count))
 
 
-def preamble(title):
+def preamble(title, sequencer=True):
+    if sequencer:
+        logic = [
+            ".include $ROOT/cells/power_sequencer_xspice.sp",
+            ".model power_sequencer_cosim d_cosim simulation=\"ivlng\" "
+            "sim_args=[\"$ROOT/build/rtl/power_sequencer.vvp\"] delay=300p",
+        ]
+    else:
+        logic = [".include $ROOT/benches/sequencer_asleep.sp"]
     return [
         title,
         "",
@@ -110,8 +118,7 @@ def preamble(title):
         ".include $ROOT/cells/bitcell8t.sp",
         ".include $ROOT/cells/persist8t_core.sp",
         ".include $ROOT/cells/persist8t.sp",
-        ".model power_sequencer_cosim d_cosim simulation=\"ivlng\" "
-        "sim_args=[\"$ROOT/build/rtl/power_sequencer.vvp\"] delay=300p",
+    ] + logic + [
         "",
         "* supplies; VDDA and VSSA apart so the array current can be read",
         "vvdd vdd 0 {vdd}",
@@ -148,11 +155,13 @@ def inner(names):
     return " ".join(f"v(xdut.{name})" for name in names)
 
 
-def transient(lines, stop_ns, table, saved):
+def transient(lines, stop_ns, table, saved, measures=()):
     return lines + [
         f".save {saved}",
         ".control",
-        f"tran 20p {stop_ns:.1f}n",
+        # cap the step at 100 ps; the 20 ps print step alone would force every step to 20 ps
+        f"tran 20p {stop_ns:.1f}n 0 100p",
+        *measures,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {table} {saved}",
@@ -200,12 +209,13 @@ def power_deck():
     lines = preamble("persist8t power: alternating reads and writes of alternating data at 50 MHz")
     lines += waves.sources() + [""] + nodesets([0] * WORDS)
     lines += [
-        ".save i(vvdd) i(vvdda) v(q0) v(ready)",
+        ".save i(vvdd) i(vvdda) v(vdd) v(q0) v(ready)",
         ".control",
-        f"tran 20p {waves.stop_ns:.1f}n",
+        f"tran 20p {waves.stop_ns:.1f}n 0 100p",
         f"meas tran idd avg i(vvdd) from={first:.1f}n to={last:.1f}n",
         f"meas tran idda avg i(vvdda) from={first:.1f}n to={last:.1f}n",
-        "let power = -(idd + idda) * {vdd} * 1000",
+        f"meas tran supply find v(vdd) at={first:.1f}n",
+        "let power = -(idd + idda) * supply * 1000",
         "echo \"power_mw = $&power\"",
         ".endc",
         ".end",
@@ -226,10 +236,19 @@ def wake_deck():
     cycles += stopped(100.0, sleep=1) + [Cycle(sleep=1)]
     cycles += [Cycle() for _ in range(3)] + [read(word) for word in range(WORDS)] + [Cycle()]
     waves = Waves(cycles)
-    saved = pins()
+    saved = f"{pins()} v(vdd) v(xdut.hdr_gate) v(xdut.xcore.vvdd)"
     lines = preamble("persist8t wake: 1 us sleep from the retention operating point, then reads")
     lines += waves.sources() + ["", ".option gmin=1e-15"] + nodesets(CHECKERBOARD)
-    return transient(lines, waves.stop_ns, "wake.dat", saved)
+    # the starting point is the operating point with the co-simulated sequencer
+    measures = [
+        "meas tran start_vvdd find v(xdut.xcore.vvdd) at=0",
+        "meas tran start_gate find v(xdut.hdr_gate) at=0",
+        "meas tran start_vdd find v(vdd) at=0",
+        "let gate_drop = (start_vdd - start_gate) * 1000",
+        "echo \"vret_v = $&start_vvdd\"",
+        "echo \"hdr_gate_drop_mv = $&gate_drop\"",
+    ]
+    return transient(lines, waves.stop_ns, "wake.dat", saved, measures)
 
 
 def leakage_deck():
@@ -244,7 +263,7 @@ def leakage_deck():
     lines += [
         ".save i(vvdda) i(vvssa) v(ready) v(xdut.xcore.vvdd)",
         ".control",
-        f"tran 100p {standby_end:.1f}n",
+        f"tran 100p {standby_end:.1f}n 0 1n",
         f"meas tran ret_vdda avg i(vvdda) from={retention_end - window:.1f}n to={retention_end:.1f}n",
         f"meas tran ret_vssa avg i(vvssa) from={retention_end - window:.1f}n to={retention_end:.1f}n",
         f"meas tran sb_vdda avg i(vvdda) from={standby_end - window:.1f}n to={standby_end:.1f}n",
@@ -267,13 +286,14 @@ def leakage_deck():
 
 
 def retention_deck():
-    lines = preamble("persist8t retention: retention level and hold SNM of the bit cell at that level")
+    lines = preamble("persist8t retention: retention level and hold SNM of the bit cell at that level",
+                     sequencer=False)
     cycles = [Cycle(sleep=1, rst_n=0, clock=False)]
     lines += Waves(cycles).sources() + ["", ".option gmin=1e-15"] + nodesets(CHECKERBOARD)
     lines += [
         "* butterfly cell: both half cells, access devices off, bit lines parked at 0",
         "vretention vretention 0 1",
-        "vsweep vin 0 0",
+        "vsweep vin 0 pwl(0 0 1u 1)",
         "vparked parked 0 0",
         "xhalf1 vin out1 vretention 0 vdd halfcell",
         "xhalf2 vin out2 vretention 0 vdd halfcell",
@@ -283,16 +303,18 @@ def retention_deck():
         ".control",
         "op",
         "let vret = v(xdut.xcore.vvdd)",
-        "let gate_drop = (v(vdd) - v(xdut.hdr_gate)) * 1000",
         "echo \"vret_v = $&vret\"",
-        "echo \"hdr_gate_drop_mv = $&gate_drop\"",
         "set vret_level = $&vret",
         "option gmin=1e-16",
         "op",
         "let shift = abs(v(xdut.xcore.vvdd) - $vret_level) * 1000",
         "echo \"gmin_shift_mv = $&shift\"",
         "alter vretention dc = $vret_level",
-        "dc vsweep 0 $vret_level 2m",
+        "alter @vsweep[pwl] = [ 0 0 1u $vret_level ]",
+        "* Sweep the butterfly as a slow ramp at the default gmin. A DC sweep solves the whole",
+        "* macro again at every point, and its picoampere nodes take many iterations there.",
+        "option gmin=1e-12",
+        "tran 1n 1u 0 2n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata butterfly.dat v(vin) v(out1) v(out2)",
@@ -317,7 +339,8 @@ def rbl_margin_deck():
         "vtrip_off trip_off 0 0",
         "xtrip trip_rbl vdd vdd trip_off trip_q vdd trip_off trip_off vdd trip_off trip_off vdd vss column",
         "",
-        f".save v(vdd) v(xdut.latch_en) {' '.join(f'v(xdut.rbl{bit})' for bit in range(BITS))} v(q0) v(ready)",
+        f".save v(vdd) v(xdut.latch_en) {' '.join(f'v(xdut.rbl{bit})' for bit in range(BITS))} v(q0) v(ready) "
+        "v(trip_rbl) v(xtrip.sense)",
         ".control",
         # the 1 ms high phase has no events, so let the step grow there; the edges are breakpoints
         f"tran 20p {waves.stop_ns:.1f}n 0 1u",
@@ -330,7 +353,9 @@ def rbl_margin_deck():
         lines.append(f"if rbl{bit} < rbl_min\n  let rbl_min = rbl{bit}\nend")
     lines += [
         "set rbl_level = $&rbl_min",
-        "dc vtrip_rbl 0 $&v(vdd)[0] 1m",
+        "meas tran supply find v(vdd) at=$&t_close",
+        "* 10 mV steps, because every point solves the whole macro again",
+        "dc vtrip_rbl 0 $&supply 10m",
         "meas dc trip_v when v(xtrip.sense)=v(trip_rbl) cross=1",
         "let margin = ($rbl_level - trip_v) * 1000",
         "echo \"rbl_min_v = $rbl_level\"",

@@ -306,9 +306,13 @@ def order_margin(table, vdd, cycles):
         fall = falling_edge(table, vdd, cycle)
         if fall is None or release is None:
             continue
-        restart = table.first_reach("pre_n", high, False, release, stop)
-        if restart is None:
+        # Take the first fall after the release itself: at the interpolated release time the level
+        # can round to just under the threshold, which would read as an immediate restart.
+        times, directions = table.crossings("pre_n", high, release, stop)
+        falls = times[(directions < 0) & (times > release)]
+        if not falls.size:
             continue
+        restart = falls[0]
 
         # Take a line that closed before the falling edge as closing at the edge, so the margin is never
         # credited with time the clock did not give.

@@ -10,6 +10,14 @@ xclock_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0
 xclock_early_n clk_early clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclock_early_p clk_early clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
+* row tap
+* Two more stages hold the phase gates back, so precharge is off before a word line starts
+xclock_row_a_n clk_row_b clk_early vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xclock_row_a_p clk_row_b clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* drives the four clock inputs of the phase gates
+xclock_row_b_n clk_row clk_row_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xclock_row_b_p clk_row clk_row_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+
 * late tap
 * Delay the falling clock by 6 long-channel inverters, so precharge and park wait
 * until every word line and the read latch are off. L = 0.5 um sets the delay.
@@ -57,14 +65,14 @@ xwrite_select_f write_select ce_n write_select_lower vdd sky130_fd_pr__pfet_01v8
 
 * phase gates
 * NAND2, clock on top: 2 um stack drives the enable drivers fast
-xread_phase_n_a read_phase_n clk_early read_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xread_phase_n_a read_phase_n clk_row read_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xread_phase_n_b read_phase_n_stack read_select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xread_phase_n_c read_phase_n clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xread_phase_n_c read_phase_n clk_row vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xread_phase_n_d read_phase_n read_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * NAND2, clock on top: 2 um stack drives the enable drivers fast
-xwrite_phase_n_a write_phase_n clk_early write_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xwrite_phase_n_a write_phase_n clk_row write_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xwrite_phase_n_b write_phase_n_stack write_select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xwrite_phase_n_c write_phase_n clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwrite_phase_n_c write_phase_n clk_row vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwrite_phase_n_d write_phase_n write_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * phase enables
@@ -90,16 +98,16 @@ xdrive_latch_en_n_p latch_en_n read_phase vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 
 * precharge
 * Open precharge only while bl_on = 1 and both clock taps are low. The early tap
 * ends it at the rising edge and the late tap holds it off past the falling edge.
-* NOR3: 1 um pull-downs for a fast pre_n rise, series pull-ups set the slow fall
-xprecharge_a precharge clk_early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xprecharge_b precharge clk_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xprecharge_c precharge bl_on_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+* NOR3: 2 um pull-downs for a fast pre_n rise, series pull-ups set the slow fall
+xprecharge_a precharge clk_early vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xprecharge_b precharge clk_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xprecharge_c precharge bl_on_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xprecharge_d precharge_upper bl_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xprecharge_e precharge_lower clk_early precharge_upper vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xprecharge_f precharge clk_late precharge_lower vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-* driver: 6 um pull-up ends precharge before any word line reaches 10 %
-xdrive_pre_n_n pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xdrive_pre_n_p pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+* driver: 10 um pull-up for 48 precharge gates, off before any word line reaches 10 %
+xdrive_pre_n_n pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xdrive_pre_n_p pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58
 
 * park
 * Set park once bl_on = 0 and the late tap is low, and hold it through the clocks of

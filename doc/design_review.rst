@@ -39,7 +39,7 @@ First review
      - ``d_cosim`` holds its outputs at 0 during the operating point, so active-high sleep controls would judge retention at full supply.
      - high
      - Every sequencer output is an active-high enable whose 0 is sleep. The header gate is driven through a kit inverter.
-     - ``retention`` prints the header gate voltage at its operating point, row ``retention_header_gate`` (within 50 mV of VDD) at every corner.
+     - ``wake`` starts from the operating point of the whole macro with the co-simulated sequencer and prints the header gate voltage there, row ``retention_header_gate`` (within 50 mV of VDD) at every corner. The retention deck holds the sequencer outputs at that same value 0, because ``d_cosim`` cannot run again for its later analyses.
    * - 6
      - A ``WAKE_CYCLES`` of 0 still gives a correct read, so the wake rows cannot catch that fault.
      - high

@@ -266,6 +266,18 @@ def test_order_margin_takes_worst_rising_edge(tmp_path, cycle):
     assert measure.order_margin(table, VDD, measure.find_cycles(table, VDD)) == pytest.approx(expected, abs=1e-6)
 
 
+@pytest.mark.parametrize("release", [0.21, 0.23, 0.27, 0.29, 0.31, 0.33])
+def test_order_margin_restart_follows_release(tmp_path, release):
+    # At some release times the interpolated level at the crossing rounds to just under 90 %.
+    ops = [write(0, 0x5555), read(0)]
+    for op in ops:
+        op.timing = {"release": release}
+    table = table_of(tmp_path / "function.dat", *build(ops))
+    rising = (TIMING["line_on"] - 0.04) - (release + 0.04)
+    assert measure.order_margin(table, VDD, measure.find_cycles(table, VDD)) == pytest.approx(
+        min(rising, FALLING_MARGIN), abs=1e-6)
+
+
 def test_order_margin_counts_a_latch_that_reopens(tmp_path):
     waves, end = build(CHECKERBOARD)
     fall = edge_of(4) + PERIOD / 2

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up, with its cause and the fix that is now in the sources.
+
+Sequencer bridge clocked twice per edge
+---------------------------------------
+
+The ``adc_bridge`` in front of ``d_cosim`` was first given ``in_low`` below ``in_high``. A slow CLK edge then crossed the dead band in two steps, and Icarus saw two events on one falling edge, so the wake count ran twice as fast as it should. The fix sets ``in_low`` equal to ``in_high`` at half of VDD, so each edge gives exactly one event.
+
+Sequencer outputs unknown until the first edge
+----------------------------------------------
+
+Icarus starts every register as X, and an asynchronous reset that is released before the first simulated event leaves the outputs at X, which the bridges pass as a mid level to the kit buffers. Each bench now holds RST_N low across the first falling edge of CLK and releases it after that edge.
+
+Initial conditions on subcircuit ports
+--------------------------------------
+
+A ``.nodeset`` on a node that is a port of the top subcircuit failed to take effect. The retention, wake and leakage decks now set the state on the nodes inside each cell (``xdut.xcore.xr<w>.xc<b>.q`` and ``.qb``).
+
+Co-simulated sequencer after a second analysis
+----------------------------------------------
+
+The retention deck runs two operating points and a DC butterfly sweep in one session. ``d_cosim`` can run its Icarus model only once a session, so the second analysis printed "mismatched XSPICE/co-simulator input counts" and ran with a dead sequencer, and signoff rejects the log. The sequencer's XSPICE part is now a subcircuit of its own (``power_sequencer_xspice``), and the retention deck includes a stand-in that holds its four outputs at 0, the value that ``d_cosim`` gives at an operating point. The wake deck keeps the co-simulated sequencer and prints the header gate and VVDD at its starting operating point, so row ``retention_header_gate`` is judged there.
+
+Butterfly sweep through the whole macro
+---------------------------------------
+
+The butterfly half-cells share the retention deck with the macro, so every point of the DC sweep solves the whole macro again. At gmin of 1e-16 S the picoampere nodes of the sleeping array took about ten Newton iterations a point, and a 2 mV sweep ran for over an hour with the default sparse solver. The sweep now runs at the default gmin (the array state plays no part in the butterfly), in 5 mV steps, and every bench uses the KLU solver, which loaded and solved the macro about three times faster in a trial operating point (28 s against 100 s at tt).
+
+Long transients with a coarse step limit
+----------------------------------------
+
+A ``tran`` line with only a step sets the largest internal step to that step, and the 1 ms read phase of ``rbl_margin`` then takes far too long. Every long transient now gives its largest step explicitly.
