@@ -32,3 +32,16 @@ Long transients with a coarse step limit
 ----------------------------------------
 
 A ``tran`` line with only a step sets the largest internal step to that step, and the 1 ms read phase of ``rbl_margin`` then takes far too long. Every long transient now gives its largest step explicitly.
+
+Metastable cells at the fast corner's operating point
+------------------------------------------------------
+
+At ff (1.98 V, 70 C) the leakage bench gave 521 % where the array should leak less in retention than in standby. Its starting operating point had every cell at q = qb = 0.376 V with VVDD at 0.752 V, so the 2.6 uA that it read was the crowbar current of 256 metastable cells, not their leakage. A single cell at the same corner, VVDD of 0.75 V and parked bit lines leaks 14 pA. The whole macro's operating point does not converge directly from the ``.nodeset`` values at ff, ngspice falls back to gmin stepping, which drops the node sets, and the symmetric cells stay on their metastable branch. At tt the same deck converges directly and every cell keeps its state.
+
+Three changes were tried outside the benches, each on the leakage deck's operating point at ff:
+
+- node sets at VDD - 0.6 V with a node set on VVDD and 2000 iterations allowed (``itl1``): no result within 11 minutes, stopped;
+- the default gmin of 1e-12 S: still metastable (VVDD 0.752 V);
+- a DC sweep of all four sequencer outputs from the active level down to 0, so that the sleep point is reached by continuation: every point of the sweep needed gmin stepping, the cells were metastable from the first (active) point on, and the run took 42 minutes.
+
+The cause of the failed first Newton pass is not found yet. The next step is to give node sets to every other bistable node of the macro (the column latches, the keeper loops and the park latch) and to add a check of the cell states to the retention, wake and leakage decks, so that a metastable start fails the bench instead of giving a figure. Until then the rows that start from this operating point are listed in ``signoff/pending`` where they miss.
