@@ -145,6 +145,22 @@ def nodesets(words):
     return lines + [""]
 
 
+def held_states(words):
+    """Hold the low node of every cell during the starting operating point of a transient.
+
+    A .nodeset is dropped once ngspice falls back to gmin stepping, which the whole macro needs
+    in sleep, and every cell then settles metastable at half of VVDD. An .ic holds its node
+    through the stepping and is released at the first time step. Only the low node is held, at
+    the 0 V that it has anyway, so the high node and VVDD find their own levels.
+    """
+    lines = ["* cell states for the starting operating point"]
+    for word in range(WORDS):
+        for bit in range(BITS):
+            one = (words[word] >> bit) & 1
+            lines.append(f".ic v(xdut.xcore.xr{word}.xc{bit}.{'qb' if one else 'q'})=0")
+    return lines + [""]
+
+
 def pins():
     names = ["clk", "ce", "we", "ready", "sleep"] + [f"a{i}" for i in range(4)]
     names += [f"d{i}" for i in range(BITS)] + [f"q{i}" for i in range(BITS)]
@@ -238,7 +254,7 @@ def wake_deck():
     waves = Waves(cycles)
     saved = f"{pins()} v(vdd) v(xdut.hdr_gate) v(xdut.xcore.vvdd)"
     lines = preamble("persist8t wake: 1 us sleep from the retention operating point, then reads")
-    lines += waves.sources() + ["", ".option gmin=1e-15"] + nodesets(CHECKERBOARD)
+    lines += waves.sources() + ["", ".option gmin=1e-15"] + held_states(CHECKERBOARD)
     # the starting point is the operating point with the co-simulated sequencer
     measures = [
         "meas tran start_vvdd find v(xdut.xcore.vvdd) at=0",
@@ -259,7 +275,7 @@ def leakage_deck():
     standby_end = waves.stop_ns
     window = 20.0
     lines = preamble("persist8t leakage: array current in retention and in standby")
-    lines += waves.sources() + ["", ".option gmin=1e-15"] + nodesets(CHECKERBOARD)
+    lines += waves.sources() + ["", ".option gmin=1e-15"] + held_states(CHECKERBOARD)
     lines += [
         ".save i(vvdda) i(vvssa) v(ready) v(xdut.xcore.vvdd)",
         ".control",
@@ -331,11 +347,14 @@ def rbl_margin_deck():
     cycles = wake_up() + [write(0, 0x0000)] + [write(word, 0xFFFF) for word in range(1, WORDS)]
     cycles += [read(0, high_ns=hold_ns), Cycle()]
     waves = Waves(cycles)
+    # d_cosim runs once a session, so the trip point comes from a slow ramp in the same transient
+    ramp_start = waves.cycle_starts[-2] + PERIOD_NS
+    ramp_stop = ramp_start + 0.9 * hold_ns
     lines = preamble("persist8t RBL margin: a read of 0 with the clock held high for 1 ms at the fast corner")
     lines += waves.sources() + [""] + nodesets([0] * WORDS)
     lines += [
-        "* the sense inverter alone: a spare column with RBL forced and every control off",
-        "vtrip_rbl trip_rbl 0 0",
+        "* the sense inverter alone: a spare column with RBL ramped slowly and every control off",
+        f"vtrip_rbl trip_rbl 0 pwl(0 0 {ramp_start:.1f}n 0 {ramp_stop:.1f}n {{vdd}})",
         "vtrip_off trip_off 0 0",
         "xtrip trip_rbl vdd vdd trip_off trip_q vdd trip_off trip_off vdd trip_off trip_off vdd vss column",
         "",
@@ -353,10 +372,7 @@ def rbl_margin_deck():
         lines.append(f"if rbl{bit} < rbl_min\n  let rbl_min = rbl{bit}\nend")
     lines += [
         "set rbl_level = $&rbl_min",
-        "meas tran supply find v(vdd) at=$&t_close",
-        "* 10 mV steps, because every point solves the whole macro again",
-        "dc vtrip_rbl 0 $&supply 10m",
-        "meas dc trip_v when v(xtrip.sense)=v(trip_rbl) cross=1",
+        f"meas tran trip_v find v(trip_rbl) when v(xtrip.sense)=v(trip_rbl) from={ramp_start:.1f}n to={ramp_stop:.1f}n",
         "let margin = ($rbl_level - trip_v) * 1000",
         "echo \"rbl_min_v = $rbl_level\"",
         "echo \"trip_v = $&trip_v\"",

@@ -28,6 +28,11 @@ Butterfly sweep through the whole macro
 
 The butterfly half-cells share the retention deck with the macro, so every point of the DC sweep solves the whole macro again. At gmin of 1e-16 S the picoampere nodes of the sleeping array took about ten Newton iterations a point, and a 2 mV sweep ran for over an hour with the default sparse solver. The sweep now runs at the default gmin (the array state plays no part in the butterfly), in 5 mV steps, and every bench uses the KLU solver, which loaded and solved the macro about three times faster in a trial operating point (28 s against 100 s at tt).
 
+RBL margin sweep after the transient
+------------------------------------
+
+The RBL margin deck first took the sense inverter's trip point from a DC sweep after its 1 ms transient. That second analysis ran with the co-simulated sequencer dead, and the CI run rejected the log although it printed 921 mV. The trip point now comes from a 0.9 ms ramp on the spare column's RBL inside the same transient, which is slow enough to be a DC transfer curve. It gives the same trip point (1.0587 V at ff) and the same 921 mV margin.
+
 Long transients with a coarse step limit
 ----------------------------------------
 
@@ -44,4 +49,11 @@ Three changes were tried outside the benches, each on the leakage deck's operati
 - the default gmin of 1e-12 S: still metastable (VVDD 0.752 V);
 - a DC sweep of all four sequencer outputs from the active level down to 0, so that the sleep point is reached by continuation: every point of the sweep needed gmin stepping, the cells were metastable from the first (active) point on, and the run took 42 minutes.
 
-The cause of the failed first Newton pass is not found yet. The next step is to give node sets to every other bistable node of the macro (the column latches, the keeper loops and the park latch) and to add a check of the cell states to the retention, wake and leakage decks, so that a metastable start fails the bench instead of giving a figure. Until then the rows that start from this operating point are listed in ``signoff/pending`` where they miss.
+The cause was then narrowed down at ss with the nominal models. The core alone, and the core with its 16 columns, converge directly from the node sets with every cell held. Adding either the row decoder or the control block makes the direct pass fail, and gmin stepping then drops the node sets. An ``.ic`` on the low node of each cell, in place of the node set, is kept through gmin stepping and released at the first time step of a transient. With it the core, columns and decoder give VVDD of 1.187 V at ss with every cell in its state, and the leakage bench at ff gives 4.8 % (VVDD 1.262 V, 24 nA in retention against 504 nA in standby, from ``signoff sim`` of the leakage bench at ff on the schematic). Only the low node is held, at the 0 V that it has anyway, so the high node and VVDD settle freely.
+
+The wake and leakage decks now start from these held states. The retention deck still uses node sets for its operating points and its SNM samples still start from a metastable array at some corners; moving it to the initial operating point of a short transient with the same held states is the next step.
+
+Butterfly ramp rejected at the slow corner
+------------------------------------------
+
+The butterfly is swept as a 1 us ramp. At ss the output of each half cell first rises by about 0.13 mV as the input starts to move, through the gate-drain capacitance, and the SNM measurement rejects a transfer curve that rises by more than 0.1 mV, so 29 of the 30 samples at ss gave no figure in the CI run. The rejection guards against a garbled sweep and stays. The fix is a slower ramp, which scales the coupled rise down with the slope, and is not made yet.

@@ -23,7 +23,29 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (periphery and array at transistor level, the sequencer co-simulated, estimated `cw_*` wire loads), not from an extracted layout. Figures marked CI come from the `.ci/run` of the commit "Hold the sequencer asleep in the retention deck, delay the row enables behind precharge, and fix the RBL margin sweep" on a clean clone (signoff run, 7247 s). Figures marked sim come from `signoff sim` runs of the wake, leakage and RBL margin benches after those decks were changed, on the same schematics. Rows that miss are listed in `signoff/pending`.
+
+| Row (limit) | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|
+| Function bit errors, checkerboard and inverse at 50 MHz (0) | 0 | 0 | 0 | 0 | 0 | CI |
+| Word line faults in reads (0) | 0 | 0 | 0 | 0 | 0 | CI |
+| Precharge order margin, ns (at least 0) | 0.108 | 0.174 | 0.071 | 0.131 | 0.149 | CI |
+| Hold SNM mean, 30 samples, mV (at least 60) | 522.9 | no value | 339.1 | no value | 211.6 | CI |
+| Hold SNM sigma, 30 samples, mV | 32.6 | no value | 88.4 | no value | 71.1 | CI |
+| Hold SNM mean - 4 sigma, mV (at least 60) | 392.6 | no value | -14.4 | no value | -72.8 | CI |
+| Retention level VVDD in the retention bench, V | 1.252 | 0.781 | 0.752 | 1.008 | 0.673 | CI |
+| VVDD shift for gmin 1e-15 to 1e-16 S, mV (at most 5) | 0.063 | no value | 0.0003 | 0.066 | 0.0003 | CI |
+| Write margin, mV (at least 100) | 706 | 543 | 868 | 748 | 443 | CI |
+| Read access, ns (at most 5, stretch 3.2) | | 1.311 (0 C), 1.303 (70 C) | | | | CI |
+| Power at 50 MHz, mW (at most 0.4) | 0.139 | | | | | CI |
+| Bit errors after a 1 us sleep, all 16 words (0) | 0 | 0 | 0 | 0 | 0 | sim |
+| Wake request to first correct read, ns (at most 100 at ss) | 68.4 | 68.8 | 68.1 | 68.5 | 68.6 | sim |
+| Header gate below VDD at the starting operating point, mV (at most 50) | 0 | 0 | 0 | 0 | 0 | sim |
+| Retention level VVDD with held cell states (wake bench start), V | 1.252 | 1.187 | 1.262 | 1.008 | 0.890 | sim |
+| Array leakage in retention over standby, % (at most 40, stretch 25) | | | 4.8 | | | sim |
+| RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 921.3 | | | sim |
+
+The retention levels at ss, ff and fs (and 29 of 30 samples at ss, 29 at ff and 3 at fs) come from an operating point in which every cell sat metastable at half of VVDD, so the hold SNM figures at those corners are not the design's. The wake and leakage benches now hold the cell states through the operating point and give the true level (1.187 V at ss and 1.262 V at ff). The retention bench has not been moved to that method yet. The design failure notes in `doc/` give the cause, under "Metastable cells at the fast corner's operating point".
 
 ## Ports
 
@@ -58,7 +80,7 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 While designing, run one bench at one corner, for example `signoff sim signoff/persist8t.toml function --corner tt`. A whole-macro run holds about 2.5 GB, so `make test` runs at most seven simulations at once.
 
-CI_TIME
+A whole CI run took 7247 s (about 2 hours) on 8 cores, far past the 30-minute aim. The retention bench (155 runs, 521 CPU minutes) and the function and wake benches (about 25 minutes a corner each) take most of it.
 
 ## Layout of the repository
 
