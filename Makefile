@@ -4,26 +4,28 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a whole-macro ngspice run holds about 2.5 GB, so seven at once fit in 24 GB
 JOBS ?= 7
-DECKS := function read_access power wake leakage retention rbl_margin
+INCLUDES := function_inputs read_access_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
+	asleep_inputs states_checkerboard states_zero cell_nodes
 
 .PHONY: all test measure-test signoff clean
 
-all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/power_sequencer_xspice.sp $(DECKS:%=benches/%.sp)
+all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/power_sequencer_xspice.sp $(INCLUDES:%=build/benches/%.sp)
 
 # sequencer for d_cosim
 build/rtl/power_sequencer.vvp: rtl/power_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# generated netlists and decks
+# generated netlists
 cells/persist8t_core.sp: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py $@
 
 cells/persist8t.sp cells/power_sequencer_xspice.sp &: cells/gen_top.py
 	$(PYTHON) cells/gen_top.py cells/persist8t.sp
 
-$(DECKS:%=benches/%.sp) &: benches/gen_decks.py
-	$(PYTHON) benches/gen_decks.py benches
+# bench stimuli and cell states
+$(INCLUDES:%=build/benches/%.sp) &: benches/gen_decks.py
+	$(PYTHON) benches/gen_decks.py build/benches
 
 test: all measure-test signoff
 	@echo "== signoff/pending"

@@ -4,6 +4,7 @@ import contextlib
 import io
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -473,6 +474,23 @@ def open_table(filename):
     table = load_table(Path(folder) / filename)
     print(f"{filename}: {len(table.time)} rows, {len(table.names)} columns", file=sys.stderr)
     return table
+
+
+def printed_figures(text, names):
+    """The last value printed as 'name = number' for each name; a missing or garbled one fails."""
+    figures = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not values:
+            raise MeasureError(f"no value printed for {name}")
+        try:
+            value = float(values[-1])
+        except ValueError:
+            raise MeasureError(f"{name} is printed as '{values[-1]}', not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is printed as {values[-1]}")
+        figures[name] = value
+    return figures
 
 
 def format_figure(value):

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# Retention level and hold SNM
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError(f"{', '.join(missing)} not set")
+    return [Path(os.environ[name]) for name in names]
+
+
+def write_deck(source, target, header, netlist, replace=()):
+    """The bench deck with the corner's header and the cells' netlist included after its title."""
+    title, _, body = source.read_text().partition("\n")
+    for pattern, text in replace:
+        body, count = re.subn(pattern, text, body, flags=re.MULTILINE)
+        if count != 1:
+            raise measure.MeasureError(f"{source}: '{pattern}' matches {count} lines, not one")
+    target.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+
+
+def run(deck, folder):
+    print(f"retention: running {deck.name}", file=sys.stderr, flush=True)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    text = log.read_text()
+    if result.returncode != 0:
+        raise measure.MeasureError(f"{deck.name}: ngspice exits with {result.returncode}; see {log}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b|Transient op|gmin stepping failed|source stepping failed", line, re.IGNORECASE):
+            raise measure.MeasureError(f"{deck.name}: {line.strip()}")
+    return text
+
+
+def main():
+    header, netlist, folder = environment()
+
+    # one thread a run, and the kit's behaviour settings
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+
+    # level of the whole macro asleep
+    level_deck = folder / "retention_level.sp"
+    write_deck(ROOT / "benches" / "retention_level.sp", level_deck, header, netlist)
+    level = measure.printed_figures(run(level_deck, folder),
+                                    ["vret_v", "hdr_gate_drop_mv", "cell_state_failures", "gmin_shift_mv"])
+    measure.print_figures(level.items())
+    if level["cell_state_failures"] != 0:
+        raise measure.MeasureError(f"{int(level['cell_state_failures'])} cells lose their state at the retention level")
+
+    # butterfly of one cell at that level
+    butterfly_deck = folder / "butterfly.sp"
+    write_deck(ROOT / "benches" / "butterfly.sp", butterfly_deck, header, netlist,
+               [(r"^\.param vret=.*$", f".param vret={level['vret_v']:.6g}")])
+    run(butterfly_deck, folder)
+    measure.print_figures(measure.hold_snm_figures(measure.load_table(folder / "butterfly.dat")))
+
+
+if __name__ == "__main__":
+    with measure.reported_failures("retention"):
+        main()
