@@ -1,6 +1,8 @@
 # persist8t build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a whole-macro ngspice run holds about 2.5 GB, so seven at once fit in 24 GB
 JOBS ?= 7
@@ -9,7 +11,8 @@ INCLUDES := function_inputs read_access_inputs power_inputs wake_inputs leakage_
 
 .PHONY: all test measure-test signoff clean
 
-all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/power_sequencer_xspice.sp $(INCLUDES:%=build/benches/%.sp)
+all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/power_sequencer_xspice.sp $(INCLUDES:%=build/benches/%.sp) \
+	build/layout/persist8t_core.gds build/benches/core_leakage_lists.sp
 
 # sequencer for d_cosim
 build/rtl/power_sequencer.vvp: rtl/power_sequencer.sv
@@ -22,6 +25,19 @@ cells/persist8t_core.sp: cells/gen_core.py
 
 cells/persist8t.sp cells/power_sequencer_xspice.sp &: cells/gen_top.py
 	$(PYTHON) cells/gen_top.py cells/persist8t.sp
+
+# core layout; the script exits 1 on any DRC error
+build/layout/persist8t_core.gds: layout/core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log
+	test -s $@
+
+# layout picture for the docs
+doc/core_layout.png: build/layout/persist8t_core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
+build/benches/core_leakage_lists.sp: benches/gen_core_leakage.py
+	$(PYTHON) benches/gen_core_leakage.py $@
 
 # bench stimuli and cell states
 $(INCLUDES:%=build/benches/%.sp) &: benches/gen_decks.py

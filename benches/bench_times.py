@@ -5,7 +5,7 @@ from pathlib import Path
 
 
 def main(folder):
-    # each run folder holds its deck, written at the start, and its log, written to the end
+    # each run folder holds its deck or command line, written at the start, and its log, written to the end
     spec = Path(folder) / "spec"
     benches = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
     if not benches:
@@ -13,11 +13,16 @@ def main(folder):
         return 1
     print("bench times, from the deck and log file times of each run:")
     for bench in benches:
-        runs = [run for run in bench.iterdir() if (run / "run.sp").is_file() and (run / "run.log").is_file()]
-        if not runs:
+        times = []
+        for run in bench.iterdir():
+            for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+                if (run / start).is_file() and (run / end).is_file():
+                    times.append((run / end).stat().st_mtime - (run / start).stat().st_mtime)
+                    break
+        if not times:
             print(f"  {bench.name}: no finished run")
             continue
-        times = [(run / "run.log").stat().st_mtime - (run / "run.sp").stat().st_mtime for run in runs]
+        runs = times
         print(f"  {bench.name}: {len(runs)} runs, {sum(times) / 60:.1f} min in all, longest {max(times) / 60:.1f} min")
     return 0
 

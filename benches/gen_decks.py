@@ -111,12 +111,15 @@ def held_states(words):
     30 s an operating point on this macro. So each low node gets a 1 S conductance to ground
     that is there only at time 0, where the node sits anyway. The high node and VVDD find
     their own levels, and the first time step releases every cell.
+
+    The cell nodes carry the extracted core's flat names (xr0_xc0_q for xr0.xc0.q), because
+    signoff does not map the schematic's names onto a core that sits inside the macro.
     """
     lines = ["* cell states held for the starting operating point"]
     for word in range(WORDS):
         for bit in range(BITS):
             one = (words[word] >> bit) & 1
-            node = f"xdut.xcore.xr{word}.xc{bit}.{'qb' if one else 'q'}"
+            node = f"xdut.xcore.xr{word}_xc{bit}_{'qb' if one else 'q'}"
             lines.append(f"bhold_{word}_{bit} {node} 0 i=v({node})*(time > 0 ? 0 : 1)")
     return lines + [""]
 
@@ -201,7 +204,7 @@ def rbl_margin_inputs():
 
 
 def cell_nodes():
-    nodes = [f"v(xdut.xcore.xr{word}.xc{bit}.{node})"
+    nodes = [f"v(xdut.xcore.xr{word}_xc{bit}_{node})"
              for word in range(WORDS) for bit in range(BITS) for node in ("q", "qb")]
     return [("* both nodes of every cell\n.save " if first == 0 else "+ ") + " ".join(nodes[first:first + 8])
             for first in range(0, len(nodes), 8)]

@@ -32,8 +32,8 @@ echo "ratio_pct = $&ratio"
 let cell_state_failures = 0
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran state_q find v(xdut.xcore.xr{$word}.xc{$bit}.q) at={$retention_end_ns}n
-    meas tran state_qb find v(xdut.xcore.xr{$word}.xc{$bit}.qb) at={$retention_end_ns}n
+    meas tran state_q find v(xdut.xcore.xr{$word}_xc{$bit}_q) at={$retention_end_ns}n
+    meas tran state_qb find v(xdut.xcore.xr{$word}_xc{$bit}_qb) at={$retention_end_ns}n
     if abs(state_q - state_qb) < vret / 2
       let cell_state_failures = cell_state_failures + 1
     end

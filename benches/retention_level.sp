@@ -3,6 +3,7 @@ persist8t retention level: the whole macro asleep with every cell held in its st
 .include $ROOT/benches/sequencer_asleep.sp
 .include $ROOT/build/benches/asleep_inputs.sp
 .include $ROOT/build/benches/states_checkerboard.sp
+.include $ROOT/build/benches/cell_nodes.sp
 .save v(vdd) v(xdut.hdr_gate) v(xdut.xcore.vvdd)
 
 * At the cold corners the array leaks a few picoamperes, so gmin must stay far below 1e-12 S.
@@ -19,7 +20,7 @@ let cell_state_failures = 0
 let last = length(v(vdd)) - 1
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let gap = abs(v(xdut.xcore.xr{$word}.xc{$bit}.q) - v(xdut.xcore.xr{$word}.xc{$bit}.qb))
+    let gap = abs(v(xdut.xcore.xr{$word}_xc{$bit}_q) - v(xdut.xcore.xr{$word}_xc{$bit}_qb))
     if (gap[0] < vret / 2) | (gap[last] < vret / 2)
       let cell_state_failures = cell_state_failures + 1
     end

@@ -23,7 +23,7 @@ echo "hdr_gate_drop_mv = $&gate_drop"
 let cell_state_failures = 0
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let gap = abs(v(xdut.xcore.xr{$word}.xc{$bit}.q)[0] - v(xdut.xcore.xr{$word}.xc{$bit}.qb)[0])
+    let gap = abs(v(xdut.xcore.xr{$word}_xc{$bit}_q)[0] - v(xdut.xcore.xr{$word}_xc{$bit}_qb)[0])
     if gap < vret / 2
       let cell_state_failures = cell_state_failures + 1
     end

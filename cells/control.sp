@@ -81,12 +81,12 @@ xdrive_rd_en_n rd_en read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=
 xdrive_rd_en_p rd_en read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
 xdrive_wr_en_n wr_en write_phase_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xdrive_wr_en_p wr_en write_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
-* wd_en: 16 columns' gates and 9.6 fF of wire
+* wd_en: 16 columns' gates and 11.8 fF of wire
 xdrive_wd_en_n wd_en write_phase_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_wd_en_p wd_en write_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * read latch enables
-* latch_en: 16 columns' gates and 9.6 fF of wire
+* latch_en: 16 columns' gates and 11.8 fF of wire
 xdrive_latch_en_n latch_en read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_latch_en_p latch_en read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * complement: minimum inverter, then a driver sized as latch_en
@@ -123,14 +123,14 @@ xpark_f park_state bl_on park_upper vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 * feedback and driver input: minimum inverter
 xpark_hold_n park_hold park_state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpark_hold_p park_hold park_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* driver: 16 columns' park gates and 9.6 fF of wire
+* driver: 16 columns' park gates and 11.8 fF of wire
 xdrive_park_n park park_hold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_park_p park park_hold vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
-* wire loads to 16 columns at 3.0 um, 0.2 fF/um
-cw_pre_n pre_n 0 9.6f
-cw_wd_en wd_en 0 9.6f
-cw_latch_en latch_en 0 9.6f
-cw_latch_en_n latch_en_n 0 9.6f
-cw_park park 0 9.6f
+* wire loads to 16 columns at the drawn 3.70 um cell pitch, 0.2 fF/um
+cw_pre_n pre_n 0 11.8f
+cw_wd_en wd_en 0 11.8f
+cw_latch_en latch_en 0 11.8f
+cw_latch_en_n latch_en_n 0 11.8f
+cw_park park 0 11.8f
 .ends control

@@ -22,7 +22,7 @@ xnand_c lower high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 
 xnand_d line_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_e line_n low vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_f line_n high vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* driver: 2.4 um pull-up lifts 16 read-access gates and 9.6 fF to 90 % inside 0.8 ns at ss
+* driver: 2.4 um pull-up lifts 16 read-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 .ends row_decoder_read
@@ -37,7 +37,7 @@ xnand_c lower high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 
 xnand_d line_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_e line_n low vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_f line_n high vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* driver: 3.2 um pull-up lifts 32 write-access gates and 9.6 fF to 90 % inside 0.8 ns at ss
+* driver: 3.2 um pull-up lifts 32 write-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .ends row_decoder_write
@@ -109,15 +109,15 @@ xwrite13 wr_en low1 high3 wwl13 vdd vss row_decoder_write
 xwrite14 wr_en low2 high3 wwl14 vdd vss row_decoder_write
 xwrite15 wr_en low3 high3 wwl15 vdd vss row_decoder_write
 
-* wire loads along 16 rows at 2.5 um, 0.2 fF/um
-cw_low0 low0 0 8f
-cw_low1 low1 0 8f
-cw_low2 low2 0 8f
-cw_low3 low3 0 8f
-cw_high0 high0 0 8f
-cw_high1 high1 0 8f
-cw_high2 high2 0 8f
-cw_high3 high3 0 8f
-cw_rd_en rd_en 0 8f
-cw_wr_en wr_en 0 8f
+* wire loads along 16 rows at the drawn 4.79 um cell height, 0.2 fF/um
+cw_low0 low0 0 15.3f
+cw_low1 low1 0 15.3f
+cw_low2 low2 0 15.3f
+cw_low3 low3 0 15.3f
+cw_high0 high0 0 15.3f
+cw_high1 high1 0 15.3f
+cw_high2 high2 0 15.3f
+cw_high3 high3 0 15.3f
+cw_rd_en rd_en 0 15.3f
+cw_wr_en wr_en 0 15.3f
 .ends row_decoder

@@ -51,9 +51,33 @@ Three changes were tried outside the benches, each on the leakage deck's operati
 
 The cause was then narrowed down at ss with the nominal models. The core alone, and the core with its 16 columns, converge directly from the node sets with every cell held. Adding either the row decoder or the control block makes the direct pass fail, and gmin stepping then drops the node sets. An ``.ic`` on the low node of each cell, in place of the node set, is kept through gmin stepping and released at the first time step of a transient. With it the core, columns and decoder give VVDD of 1.187 V at ss with every cell in its state, and the leakage bench at ff gives 4.8 % (VVDD 1.262 V, 24 nA in retention against 504 nA in standby, from ``signoff sim`` of the leakage bench at ff on the schematic). Only the low node is held, at the 0 V that it has anyway, so the high node and VVDD settle freely.
 
-The wake and leakage decks now start from these held states. The retention deck still uses node sets for its operating points and its SNM samples still start from a metastable array at some corners; moving it to the initial operating point of a short transient with the same held states is the next step.
+The wake, leakage and retention decks now all start from these held states, and each counts the cells whose two nodes are less than half of VVDD apart (rows ``retention_cell_states``, ``wake_cell_states`` and ``leakage_cell_states``, which must stay at 0). The holds are no longer ``.ic`` lines, for the reason given under "Held cell states cost 30 s an operating point".
 
 Butterfly ramp rejected at the slow corner
 ------------------------------------------
 
-The butterfly is swept as a 1 us ramp. At ss the output of each half cell first rises by about 0.13 mV as the input starts to move, through the gate-drain capacitance, and the SNM measurement rejects a transfer curve that rises by more than 0.1 mV, so 29 of the 30 samples at ss gave no figure in the CI run. The rejection guards against a garbled sweep and stays. The fix is a slower ramp, which scales the coupled rise down with the slope, and is not made yet.
+The butterfly was first swept as a 1 us ramp. At ss the output of each half cell first rises by about 0.13 mV as the input starts to move, through the gate-drain capacitance, and the SNM measurement rejects a transfer curve that rises by more than 0.1 mV, so 29 of the 30 samples at ss gave no figure in the CI run. The rejection guards against a garbled sweep and stays. The butterfly is now a DC sweep in 1 mV steps of the two half cells alone, in a deck of its own at the level that the macro's operating point gave, so no capacitive coupling enters it. All 150 samples over the five corners gave a figure.
+
+Held cell states cost 30 s an operating point
+---------------------------------------------
+
+With an ``.ic`` on the low node of each of the 256 cells, the starting operating point of the sleeping macro took 26 to 35 s at ss, and ``rusage`` put 29 of those seconds in the matrix load, about 150 ms a Newton iteration against 6 ms in the transient that follows. ngspice applies each ``.ic`` (and each ``.nodeset``) in ``CKTload`` through ``ZeroNoncurRow``, which looks up every circuit node of the matrix for every held node at every iteration. The macro has 16,566 equations, so 256 held nodes cost about four million look-ups a load. A whole retention bench of 155 such runs, each with a second operating point for the gmin check, would have taken about 160 CPU minutes.
+
+Each low node is now held by a B-source ``i=v(node)*(time > 0 ? 0 : 1)``, a 1 S conductance to ground that exists only at time 0, where the node sits at about 0 V anyway, and that the first time step removes. The operating point then took 2.8 s and the gmin check 2.7 s at ss, with the same level to within the solver's tolerance (1.1965 V against 1.1967 V with ``.ic``, both at gmin of 1e-16 S). The whole retention bench, 155 runs, took 38 CPU minutes on the schematic core (``signoff sim`` of the retention bench, four runs at a time).
+
+A tighter ``reltol`` of 1e-4, tried to bring the retention level below the solver's 1.2 mV voltage tolerance, made gmin stepping and source stepping fail at ss and fell back to a transient operating point that had not finished after 10 minutes. The default is kept, so ``retention_gmin`` carries up to about 2 mV of solver tolerance within its 5 mV limit.
+
+Cold leakage still biased at gmin of 1e-15 S
+--------------------------------------------
+
+At ss the whole sleeping array leaks about 6 pA. With gmin at 1e-15 S the retention level came out at 1.187 V and moved by 9.7 mV when gmin dropped to 1e-16 S, which misses the 5 mV of ``retention_gmin``. At 1e-16 S the level is 1.198 V and moves by at most 1.7 mV down to 1e-17 S, and at 1e-18 S by 0.4 mV more. The retention, wake and leakage decks now set gmin to 1e-16 S and the retention deck checks it against 1e-17 S.
+
+Missing keeper invisible at the fast corner
+-------------------------------------------
+
+The keeper fault, one column's keeper left out, was planted to fail ``rbl_margin`` at ff, where the specification sets that row. It gave 902.5 mV against 921.3 mV clean, far above the 100 mV limit. At ff and 70 C the off RBL precharge PMOS and the park device leak more into RBL than the 15 unselected read stacks draw out of it, so RBL stays near VDD for the whole 1 ms read phase with or without a keeper. At sf and 0 C, where the NMOS is fast and the PMOS slow, the same fault gives -104.4 mV (RBL at 0.616 V against a trip point of 0.720 V) and the clean column 899.6 mV. The keeper therefore matters at the cold corners. A project row ``rbl_margin_cold`` holds the same bench at sf to 100 mV, and the keeper fault aims at it.
+
+Cell nodes of the extracted core not found by name
+---------------------------------------------------
+
+Once the core was drawn and simulated from its extracted netlist, the decks' holds and probes on ``xdut.xcore.xr0.xc0.q`` found no node. ngspice ignored every ``.ic`` on them ("IC on non-existent node"), the cells started metastable, and the leakage bench at ff read 528 %. The B-source holds created new floating nodes of the same name and ngspice stopped with a singular matrix. The extracted core is flat, so its cell nodes are ``xr0_xc0_q``, and signoff maps the schematic's names only for a cell placed at the top of a deck, not for the core inside the macro's subcircuit. The generated holds and the decks' state checks now use the flat names (``xdut.xcore.xr0_xc0_q``), which exist only on the extracted core, so a bench run on the schematic core with ``--schematic`` no longer finds its cells.

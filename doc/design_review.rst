@@ -34,7 +34,7 @@ First review
      - In a 10 ns read phase the adverse cells move RBL by microvolts, so ``rbl_margin`` passes with or without the keeper.
      - high
      - ``rbl_margin`` holds CLK high for 1 ms before the latch closes.
-     - ``rbl_margin`` at ff. The planted keeper fault is not built yet and is listed in ``signoff/pending``.
+     - ``rbl_margin`` at ff, and ``rbl_margin_cold`` at sf, which the planted fault ``keeper_missing`` fails (see the third review, case 5).
    * - 5
      - ``d_cosim`` holds its outputs at 0 during the operating point, so active-high sleep controls would judge retention at full supply.
      - high
@@ -53,8 +53,8 @@ First review
    * - 8
      - At ss and sf, 0 C, the default gmin of 1e-12 S carries more current than the array leaks, and the retention level comes out about 0.1 V low.
      - medium
-     - The retention, wake and leakage decks set gmin to 1e-15 S.
-     - Row ``retention_gmin`` at every corner: the retention level moves by less than 5 mV when gmin drops to 1e-16 S.
+     - The retention, wake and leakage decks set gmin to 1e-16 S (1e-15 S still moved the level by 9.7 mV at ss).
+     - Row ``retention_gmin`` at every corner: the retention level moves by less than 5 mV when gmin drops to 1e-17 S.
    * - 9
      - This kit's ``sf`` section makes the NMOS fast and the PMOS slow, so a write margin sized at sf is sized at its easiest corner.
      - high
@@ -91,10 +91,50 @@ Second review
    * - 3
      - ``read_access`` runs on the schematic core, so once the core is drawn and its ``cw_*`` loads go, the row would pass without wire load.
      - medium
-     - The core keeps its estimated ``cw_*`` loads until it is drawn. Once drawn, ``read_access`` must use the extracted core and fail if that netlist is missing.
-     - Not built yet: the core layout and the extracted ``read_access`` are listed in ``signoff/pending``.
+     - The core is drawn, loses its ``cw_*`` loads, and every transistor bench of the macro simulates its extracted netlist. The periphery's estimated loads were re-derived from the drawn cell (3.70 um by 4.79 um).
+     - ``read_access`` at ss on the extracted core. Its held cell states use the extracted core's flat node names, so on the schematic core the deck stops with an error and gives no figure.
    * - 4
      - A read accepted in the cycle that enters sleep has Q forced to 0 half a cycle later, so a host that captures Q at the next rising edge takes 0.
      - medium
      - The port table forbids a read while SLEEP = 1, and the timed model is to flag one.
      - The README's port table states the rule. The model's flag is not built yet and is listed.
+
+Third review
+------------
+
+These cases came from reading the landed benches and from planting the circuit faults. The failing run is named in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The retention bench took its level from node sets, which ngspice drops under gmin stepping, so every cell sat at half of VVDD at ss, ff and fs, and the hold SNM was judged at a level 0.4 V too low.
+     - high
+     - The level comes from the starting operating point of a short transient with each cell's low node held, and the bench counts the cells that lose their state.
+     - Rows ``retention_cell_states``, ``wake_cell_states`` and ``leakage_cell_states`` (0 cells) at their corners.
+   * - 2
+     - The retention bench swept the butterfly as a 1 us transient of the whole macro, 155 times, 521 CPU minutes in the CI run.
+     - high
+     - A command bench runs two decks: the macro's operating point, and a DC sweep of the two half cells alone at that level.
+     - The retention bench's time in the CI log (38 CPU minutes for 155 runs in a ``signoff sim`` on the schematic core).
+   * - 3
+     - The butterfly ramp's coupled rise of 0.13 mV made the measurement reject 29 of 30 samples at ss.
+     - medium
+     - The butterfly is a DC sweep in 1 mV steps, with no capacitive coupling.
+     - Rows ``hold_snm_mean_*`` and ``hold_snm_sigma_*`` at every corner, 30 samples each.
+   * - 4
+     - One CI run took 7,247 s, past the 120-minute limit of a CI run and far from the 30-minute aim.
+     - high
+     - Held states without ``.ic``, the retention bench rebuilt, and the largest transient step at 1 ns where the figures hold.
+     - ``.ci/run`` prints the wall time and each bench's time, and the README gives the measured table.
+   * - 5
+     - The keeper fault was to fail ``rbl_margin`` at ff, but at ff the off precharge and park devices leak more into RBL than the adverse read stacks draw, so a column without its keeper still gives 902.5 mV.
+     - high
+     - A project row ``rbl_margin_cold`` runs the same bench at sf, 0 C, where the clean column gives 899.6 mV and the column without its keeper -104.4 mV.
+     - ``[[fault]] keeper_missing`` against ``spec:rbl_margin_cold``.

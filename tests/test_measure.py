@@ -479,14 +479,12 @@ def test_post_scripts(tmp_path):
     table_of(tmp_path / "function.dat", *build(CHECKERBOARD))
     wake_bench(tmp_path, [read(0), read(1)])
     table_of(tmp_path / "read_access.dat", *build(access_ops(3)))
-    butterfly(tmp_path / "butterfly.dat", step(0.6), step(0.5))
 
     expected = {
         "post_function.py": {"bit_errors": 0, "reads": 2, "wordline_faults": 0, "order_margin_ns": FALLING_MARGIN},
         "post_wake.py": {"bit_errors": 0, "reads": 3, "sleep_errors": 0, "first_read_ns": 37.0},
         "post_read_access.py": {"access_ns": 2.7, "access_0after1_ns": 2.7, "access_1after0_ns": 2.0,
                                 "access_1after1_ns": 0.0},
-        "post_retention.py": {"snm_mv": 500.0, "snm_lower_right_mv": 400.0, "snm_min_mv": 400.0},
     }
     for script, wanted in expected.items():
         print(f"running {script}")
@@ -508,3 +506,50 @@ def test_post_script_fails_without_table(tmp_path):
     assert result.returncode == 1
     assert values == {}
     assert "cannot read" in result.stderr
+
+
+# Retention command bench
+
+def test_printed_figures_takes_last_value():
+    text = "vret_v = 1.1\nnoise\nvret_v = 1.25\ngmin_shift_mv = 0.5\ncell_state_failures = 3\n"
+    values = measure.printed_figures(text, ["vret_v", "gmin_shift_mv", "cell_state_failures"])
+    assert values == {"vret_v": 1.25, "gmin_shift_mv": 0.5, "cell_state_failures": 3.0}
+
+
+def test_printed_figures_fails_on_missing_value():
+    with pytest.raises(MeasureError, match="no value printed for gmin_shift_mv"):
+        measure.printed_figures("vret_v = 1.2\n", ["vret_v", "gmin_shift_mv"])
+
+
+@pytest.mark.parametrize("text", ["vret_v = 1.2e\n", "vret_v = nan\n", "vret_v = \n"])
+def test_printed_figures_fails_on_garbled_value(text):
+    with pytest.raises(MeasureError):
+        measure.printed_figures(text, ["vret_v"])
+
+
+def test_retention_deck_includes_corner_and_level(tmp_path):
+    import retention
+
+    source = tmp_path / "source.sp"
+    source.write_text("title line\n.param vret=1\nvx a 0 {vret}\n.end\n")
+    target = tmp_path / "deck.sp"
+    retention.write_deck(source, target, "corner.spice", "cells.spice", [(r"^\.param vret=.*$", ".param vret=1.2")])
+    assert target.read_text().splitlines() == [
+        "title line", ".include corner.spice", ".include cells.spice", ".param vret=1.2", "vx a 0 {vret}", ".end"]
+
+
+def test_retention_deck_fails_when_level_line_is_missing(tmp_path):
+    import retention
+
+    source = tmp_path / "source.sp"
+    source.write_text("title line\nvx a 0 1\n.end\n")
+    with pytest.raises(MeasureError, match="matches 0 lines"):
+        retention.write_deck(source, tmp_path / "deck.sp", "h", "n", [(r"^\.param vret=.*$", ".param vret=1.2")])
+
+
+def test_retention_command_fails_without_signoff_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches/retention.py")], cwd=tmp_path,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR not set" in result.stderr
