@@ -1,0 +1,177 @@
+Crossings of the supply and temperature ranges
+==============================================
+
+CI judges persist8t at the five corners of its configuration (tt, ss, ff, sf and fs). The persist8t specification asks, before the corners count as closed, that the shortest testbench of each block is also run once where its ranges cross (supply 1.62 to 1.98 V, 0 to 70 C), and that a block that stops working or misses a row there is recorded. These runs are made with ``signoff sim`` outside CI, so you repeat them by hand after a change to the block that a bench stands for.
+
+Every figure below comes from the command in its row. Except in ``write_margin``, each run simulates the schematic periphery (column, control, row decoder and the top netlist with its estimated ``cw_*`` wire loads) around the core extracted from its layout. ``write_margin`` simulates the half cell schematic alone, and the hold SNM of ``retention`` is a butterfly of the half cell schematics at the level that the macro run gives.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Models
+     - Supply
+     - Temperature
+     - Options of ``signoff sim``
+   * - Fast and hot at low supply
+     - ff
+     - 1.62 V
+     - 70 C
+     - ``--corner ff --at vdd=1.62`` (``read_access`` adds ``--at temp=70``)
+   * - sf hot
+     - sf
+     - 1.62 V
+     - 70 C
+     - ``--corner sf --at temp=70``
+   * - fs cold
+     - fs
+     - 1.62 V
+     - 0 C
+     - ``--corner fs --at temp=0``
+   * - Slow and cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - none
+   * - Wire loads against the transistors
+     - ss and ff
+     - 1.62 V and 1.98 V
+     - corner's own
+     - ``--corner ss`` or ``--corner ff`` with the wire loads scaled
+
+The slow and cold crossing is the ss corner of the persist8t configuration on transistors, which CI runs for every row, so it needs no run of its own.
+
+``read_access`` runs at 0 C and at 70 C unless ``--at temp=`` fixes one, so the temperature is fixed at the first three crossings. At ss it keeps both temperatures of its row.
+
+For the wire-load crossing, every estimated ``cw_*`` capacitor of the periphery (in ``cells/column.sp``, ``cells/control.sp`` and ``cells/row_decoder.sp``, and the four that ``cells/gen_top.py`` writes into ``cells/persist8t.sp``) is scaled by 0.8 for the ss run and by 1.2 for the ff runs, and ``make cells/persist8t.sp`` regenerates the top netlist. The core's wires come from its extraction and are not scaled. ``signoff sim`` copies the netlists into each run's folder while it sets the run up, so you can check the scaled values in ``run.sp`` and ``cells.spice`` there. Restore the committed netlists with ``git checkout`` and ``make`` afterwards, because this edit is never committed.
+
+Results
+-------
+
+Every command is run from the project's root after ``make``. A bench run outside its row's corner may print "not judged" or judge the row anyway, so each figure is compared with its limit by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 34 24 12 8
+
+   * - Bench
+     - Crossing
+     - Command
+     - Figures
+     - Limit
+     - Result
+   * - ``write_margin``
+     - Fast and hot at low supply
+     - ``signoff sim signoff/persist8t.toml write_margin --corner ff --at vdd=1.62 --out build/signoff/cross_write_margin_ff_1v62``
+     - ``margin_mv`` = 628.6 mV (half cell schematic)
+     - at least 100 mV
+     - met
+   * - ``retention``
+     - Fast and hot at low supply
+     - ``signoff sim signoff/persist8t.toml retention --samples 0 --corner ff --at vdd=1.62 --out build/signoff/cross_retention_ff_1v62``
+     - ``snm_mv`` = 405.2 mV, ``vret_v`` = 0.9718 V, ``cell_state_failures`` = 0 (schematic periphery, extracted core)
+     - hold SNM at least 60 mV, no cell-state failure
+     - met
+   * - ``leakage``
+     - Fast and hot at low supply
+     - ``signoff sim signoff/persist8t.toml leakage --corner ff --at vdd=1.62 --out build/signoff/cross_leakage_ff_1v62``
+     - ``ratio_pct`` = 5.418 %, ``vret_v`` = 0.9718 V, ``cell_state_failures`` = 0 (schematic periphery, extracted core)
+     - at most 40 %, no cell-state failure
+     - met
+   * - ``rbl_margin``
+     - Fast and hot at low supply
+     - ``signoff sim signoff/persist8t.toml rbl_margin --corner ff --at vdd=1.62 --out build/signoff/cross_rbl_margin_ff_1v62``
+     - ``margin_mv`` = 751.9 mV (schematic periphery, extracted core)
+     - at least 100 mV
+     - met
+   * - ``read_access``
+     - Fast and hot at low supply
+     - ``signoff sim signoff/persist8t.toml read_access --corner ff --at vdd=1.62 --at temp=70 --out build/signoff/cross_read_access_ff_1v62``
+     - ``access_ns`` = 0.9758 ns (schematic periphery, extracted core)
+     - at most 5 ns
+     - met
+   * - ``write_margin``
+     - sf hot
+     - ``signoff sim signoff/persist8t.toml write_margin --corner sf --at temp=70 --out build/signoff/cross_write_margin_sf_70c``
+     - ``margin_mv`` = 741.5 mV (half cell schematic)
+     - at least 100 mV
+     - met
+   * - ``retention``
+     - sf hot
+     - ``signoff sim signoff/persist8t.toml retention --samples 0 --corner sf --at temp=70 --out build/signoff/cross_retention_sf_70c``
+     - ``snm_mv`` = 327 mV, ``vret_v`` = 0.9559 V, ``cell_state_failures`` = 0 (schematic periphery, extracted core)
+     - hold SNM at least 60 mV, no cell-state failure
+     - met
+   * - ``leakage``
+     - sf hot
+     - ``signoff sim signoff/persist8t.toml leakage --corner sf --at temp=70 --out build/signoff/cross_leakage_sf_70c``
+     - ``ratio_pct`` = 31.22 %, ``vret_v`` = 0.9559 V, ``cell_state_failures`` = 0 (schematic periphery, extracted core)
+     - at most 40 %, no cell-state failure
+     - met
+   * - ``rbl_margin``
+     - sf hot
+     - ``signoff sim signoff/persist8t.toml rbl_margin --corner sf --at temp=70 --out build/signoff/cross_rbl_margin_sf_70c``
+     - ``margin_mv`` = 846.6 mV (schematic periphery, extracted core)
+     - at least 100 mV
+     - met
+   * - ``read_access``
+     - sf hot
+     - ``signoff sim signoff/persist8t.toml read_access --corner sf --at temp=70 --out build/signoff/cross_read_access_sf_70c``
+     - ``access_ns`` = 1.144 ns (schematic periphery, extracted core)
+     - at most 5 ns
+     - met
+   * - ``write_margin``
+     - fs cold
+     - ``signoff sim signoff/persist8t.toml write_margin --corner fs --at temp=0 --out build/signoff/cross_write_margin_fs_0c``
+     - ``margin_mv`` = 447.6 mV (half cell schematic)
+     - at least 100 mV
+     - met
+   * - ``retention``
+     - fs cold
+     - ``signoff sim signoff/persist8t.toml retention --samples 0 --corner fs --at temp=0 --out build/signoff/cross_retention_fs_0c``
+     - ``snm_mv`` = 365.8 mV, ``vret_v`` = 0.9997 V, ``cell_state_failures`` = 0 (schematic periphery, extracted core)
+     - hold SNM at least 60 mV, no cell-state failure
+     - met
+   * - ``leakage``
+     - fs cold
+     - ``signoff sim signoff/persist8t.toml leakage --corner fs --at temp=0 --out build/signoff/cross_leakage_fs_0c``
+     - ``ratio_pct`` = 3.603 %, ``vret_v`` = 0.9997 V, ``cell_state_failures`` = 0 (schematic periphery, extracted core)
+     - at most 40 %, no cell-state failure
+     - met
+   * - ``rbl_margin``
+     - fs cold
+     - ``signoff sim signoff/persist8t.toml rbl_margin --corner fs --at temp=0 --out build/signoff/cross_rbl_margin_fs_0c``
+     - ``margin_mv`` = 713.1 mV (schematic periphery, extracted core)
+     - at least 100 mV
+     - met
+   * - ``read_access``
+     - fs cold
+     - ``signoff sim signoff/persist8t.toml read_access --corner fs --at temp=0 --out build/signoff/cross_read_access_fs_0c``
+     - ``access_ns`` = 1.249 ns (schematic periphery, extracted core)
+     - at most 5 ns
+     - met
+   * - ``read_access``
+     - Wire loads 0.8 at ss
+     - ``signoff sim signoff/persist8t.toml read_access --corner ss --out build/signoff/cross_wires08_read_access_ss``
+     - ss 0 C: ``access_ns`` = 1.458 ns; ss 70 C: ``access_ns`` = 1.446 ns (schematic periphery, extracted core)
+     - at most 5 ns
+     - met
+   * - ``rbl_margin``
+     - Wire loads 1.2 at ff
+     - ``signoff sim signoff/persist8t.toml rbl_margin --corner ff --out build/signoff/cross_wires12_rbl_margin_ff``
+     - none
+     - at least 100 mV
+     - not measured
+   * - ``read_access``
+     - Wire loads 1.2 at ff
+     - ``signoff sim signoff/persist8t.toml read_access --corner ff --at temp=70 --out build/signoff/cross_wires12_read_access_ff``
+     - ``access_ns`` = 0.7283 ns (schematic periphery, extracted core)
+     - at most 5 ns
+     - met
+
+No block stopped working or missed a row at the crossings that were measured. The closest figure is the retention leakage at sf and 70 C, 31.2 % against the 40 % limit, where the standby leakage of the array falls to 7.1 nA while the retention leakage stays at 2.2 nA.
+
+``rbl_margin`` with the wire loads scaled by 1.2 at ff gave no figure, so the column keeper and sense are not yet covered at that crossing. Both attempts were ended by the operating system's out-of-memory killer while other simulations filled the machine's memory (ngspice exit code -9, ``build/signoff/cross_wires12_rbl_margin_ff/spec/rbl_margin/ff/run.log``).
