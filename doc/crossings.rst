@@ -161,10 +161,10 @@ Every command is run from the project's root after ``make``. A bench run outside
      - met
    * - ``rbl_margin``
      - Wire loads 1.2 at ff
-     - ``signoff sim signoff/persist8t.toml rbl_margin --corner ff --out build/signoff/cross_wires12_rbl_margin_ff``
-     - none
+     - ``signoff sim signoff/persist8t.toml rbl_margin --corner ff --out build/cross_w12_rbl``
+     - ``margin_mv`` = 921.3 mV (schematic periphery, extracted core)
      - at least 100 mV
-     - not measured
+     - met
    * - ``read_access``
      - Wire loads 1.2 at ff
      - ``signoff sim signoff/persist8t.toml read_access --corner ff --at temp=70 --out build/signoff/cross_wires12_read_access_ff``
@@ -172,6 +172,6 @@ Every command is run from the project's root after ``make``. A bench run outside
      - at most 5 ns
      - met
 
-No block stopped working or missed a row at the crossings that were measured. The closest figure is the retention leakage at sf and 70 C, 31.2 % against the 40 % limit, where the standby leakage of the array falls to 7.1 nA while the retention leakage stays at 2.2 nA.
+No block stopped working or missed a row at any crossing. The closest figure is the retention leakage at sf and 70 C, 31.2 % against the 40 % limit, where the standby leakage of the array falls to 7.1 nA while the retention leakage stays at 2.2 nA.
 
-``rbl_margin`` with the wire loads scaled by 1.2 at ff gave no figure, so the column keeper and sense are not yet covered at that crossing. Both attempts were ended by the operating system's out-of-memory killer while other simulations filled the machine's memory (ngspice exit code -9, ``build/signoff/cross_wires12_rbl_margin_ff/spec/rbl_margin/ff/run.log``).
+The first two runs of ``rbl_margin`` with the wire loads scaled by 1.2 at ff were ended by the operating system's out-of-memory killer while other simulations filled the machine's memory (ngspice exit code -9). A third run, alone on the machine, gave the figure in the table. RBL stays at VDD there, as without the scaling, because at ff the off precharge device holds it up.

@@ -71,10 +71,10 @@ At the first falling edge of CLK with SLEEP = 1 the sequencer clears `ready`, `o
 
 ## Building and testing
 
-You need ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45, Icarus Verilog, Magic and Netgen (for the core layout, its extraction and LVS), Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-make        # sequencer for d_cosim, generated netlists and decks
+make        # sequencer for d_cosim, core layout, generated netlists and bench includes
 make test   # measurement tests, signoff run on each configuration, then the pending list
 ```
 
@@ -82,13 +82,28 @@ While designing, run one bench at one corner, for example `signoff sim signoff/p
 
 A whole CI run took 7247 s (about 2 hours) on 8 cores, far past the 30-minute aim. The retention bench (155 runs, 521 CPU minutes) and the function and wake benches (about 25 minutes a corner each) take most of it.
 
+## Core layout
+
+The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Magic from the kit's device generators, and `make` writes its GDS under `build/layout/`. The bit cell is drawn once, 3.70 um wide and 4.79 um tall (17.7 um2), with its two half cells as mirror images, and is placed 16 x 16 with rows mirrored in pairs that share the VDDA tap and n-well. The header (the 8 um switch as eight 1 um fingers, and the clamp) sits below the array, and VVDD, VSSA and VDDA run as metal2 spines on the left. The core measures 63.00 um by 83.54 um, 5,263 um2, from signoff's `persist8t_core.area_um2`. The periphery is not drawn, and its wire loads are estimated from the drawn cell pitch.
+
+![Core layout](doc/core_layout.png)
+
+`signoff/persist8t_core.toml` checks the core alone: DRC, LVS against `cells/persist8t_core.sp`, extraction, and the retention leakage of the extracted core (bench `core_leakage`). Every transistor bench of `signoff/persist8t.toml` simulates the extracted core inside the schematic periphery. The decks reach the cells by the extracted core's flat node names (`xdut.xcore.xr0_xc0_q`), so they do not run on the schematic core.
+
+## Benches
+
+Every deck in `benches/` is short and includes the macro fixture `benches/macro.sp` (macro, supplies, output loads). Stimuli and held cell states are generated from cycle lists by `benches/gen_decks.py` into `build/benches/`, and each deck keeps its measurement in its own `.control` block or in a post script built on `benches/measure.py`. The retention bench is a command (`benches/retention.py`) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state, and counts the cells that lose their state in 10 ns after the release. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
+
+The largest transient step is 1 ns. Against a 100 ps step, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in `signoff sim` runs on the extracted core.
+
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and the generators of the core and top netlists |
+| `layout/` | Magic script of the core and the script that draws its picture |
 | `rtl/` | The power-mode sequencer |
 | `benches/` | ngspice decks, their generator and the measurement code |
-| `signoff/` | The locked limits, the project's configuration and `pending` |
-| `tests/` | Tests of the measurement code, with the cases written here in `tests/cases/` |
-| `doc/` | Design review table and design failure notes |
+| `signoff/` | The locked limits, the configurations of the macro and of the drawn core, and `pending` |
+| `tests/` | Tests of the measurement code, the cases written here in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, design failure notes, crossings record and the layout picture |
