@@ -81,3 +81,8 @@ Cell nodes of the extracted core not found by name
 ---------------------------------------------------
 
 Once the core was drawn and simulated from its extracted netlist, the decks' holds and probes on ``xdut.xcore.xr0.xc0.q`` found no node. ngspice ignored every ``.ic`` on them ("IC on non-existent node"), the cells started metastable, and the leakage bench at ff read 528 %. The B-source holds created new floating nodes of the same name and ngspice stopped with a singular matrix. The extracted core is flat, so its cell nodes are ``xr0_xc0_q``, and signoff maps the schematic's names only for a cell placed at the top of a deck, not for the core inside the macro's subcircuit. The generated holds and the decks' state checks now use the flat names (``xdut.xcore.xr0_xc0_q``), which exist only on the extracted core, so a bench run on the schematic core with ``--schematic`` no longer finds its cells.
+
+Clamp fault planted in the schematic of a drawn block
+-----------------------------------------------------
+
+The fault ``clamp_wire`` replaces the clamp by a 1 ohm strap in ``cells/header.sp``. It was caught while the macro simulated the schematic core (99.7 % retention leakage at ff). Once the core was drawn, every bench simulates its extracted netlist, and ``cells/header.sp`` is only the schematic that LVS compares the layout with. In the CI run of the commit "Complete the crossings record, and describe the drawn core and the bench layout in the README" the patched leakage run stopped with "Timestep too small" at its first time point, and signoff did not count a run without a figure as a catch. The fault entry is taken out and the fault is listed in ``signoff/pending`` until it is drawn in ``layout/core.tcl``.

@@ -23,29 +23,29 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-Every figure below is from the schematic (periphery and array at transistor level, the sequencer co-simulated, estimated `cw_*` wire loads), not from an extracted layout. Figures marked CI come from the `.ci/run` of the commit "Hold the sequencer asleep in the retention deck, delay the row enables behind precharge, and fix the RBL margin sweep" on a clean clone (signoff run, 7247 s). Figures marked sim come from `signoff sim` runs of the wake, leakage and RBL margin benches after those decks were changed, on the same schematics. Rows that miss are listed in `signoff/pending`.
+Every figure below comes from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, from the `.ci/run` of the commit "Complete the crossings record, and describe the drawn core and the bench layout in the README" on a clean clone. No figure comes from a model. In that run the spec check of `signoff/persist8t.toml` ended OPEN, with only the model, sequencer and flow rows failing, all listed in `signoff/pending`, and the run failed at the fault `clamp_wire` (see Building and testing). `signoff/persist8t_core.toml` passes (SIGNOFF PASS in a `signoff run` after it).
 
-| Row (limit) | tt | ss | ff | sf | fs | Source |
-|---|---|---|---|---|---|---|
-| Function bit errors, checkerboard and inverse at 50 MHz (0) | 0 | 0 | 0 | 0 | 0 | CI |
-| Word line faults in reads (0) | 0 | 0 | 0 | 0 | 0 | CI |
-| Precharge order margin, ns (at least 0) | 0.108 | 0.174 | 0.071 | 0.131 | 0.149 | CI |
-| Hold SNM mean, 30 samples, mV (at least 60) | 522.9 | no value | 339.1 | no value | 211.6 | CI |
-| Hold SNM sigma, 30 samples, mV | 32.6 | no value | 88.4 | no value | 71.1 | CI |
-| Hold SNM mean - 4 sigma, mV (at least 60) | 392.6 | no value | -14.4 | no value | -72.8 | CI |
-| Retention level VVDD in the retention bench, V | 1.252 | 0.781 | 0.752 | 1.008 | 0.673 | CI |
-| VVDD shift for gmin 1e-15 to 1e-16 S, mV (at most 5) | 0.063 | no value | 0.0003 | 0.066 | 0.0003 | CI |
-| Write margin, mV (at least 100) | 706 | 543 | 868 | 748 | 443 | CI |
-| Read access, ns (at most 5, stretch 3.2) | | 1.311 (0 C), 1.303 (70 C) | | | | CI |
-| Power at 50 MHz, mW (at most 0.4) | 0.139 | | | | | CI |
-| Bit errors after a 1 us sleep, all 16 words (0) | 0 | 0 | 0 | 0 | 0 | sim |
-| Wake request to first correct read, ns (at most 100 at ss) | 68.4 | 68.8 | 68.1 | 68.5 | 68.6 | sim |
-| Header gate below VDD at the starting operating point, mV (at most 50) | 0 | 0 | 0 | 0 | 0 | sim |
-| Retention level VVDD with held cell states (wake bench start), V | 1.252 | 1.187 | 1.262 | 1.008 | 0.890 | sim |
-| Array leakage in retention over standby, % (at most 40, stretch 25) | | | 4.8 | | | sim |
-| RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 921.3 | | | sim |
+| Row (limit) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Function bit errors, checkerboard and inverse at 50 MHz (0) | 0 | 0 | 0 | 0 | 0 |
+| Word line faults in reads (0) | 0 | 0 | 0 | 0 | 0 |
+| Precharge order margin, ns (at least 0) | 0.121 | 0.194 | 0.080 | 0.150 | 0.165 |
+| Retention level VVDD, V (nominal run) | 1.278 | 1.221 | 1.285 | 1.009 | 0.911 |
+| Hold SNM mean, 30 samples, mV | 534.1 | 528.6 | 520.4 | 301.8 | 304.9 |
+| Hold SNM sigma, 30 samples, mV | 33.9 | 33.9 | 30.7 | 42.5 | 32.5 |
+| Hold SNM mean - 4 sigma, mV (at least 60) | 398.4 | 392.9 | 397.6 | 131.7 | 174.8 |
+| VVDD shift for gmin 1e-16 to 1e-17 S, mV (at most 5) | 0.013 | 1.980 | 0.0006 | 0.005 | 0.0003 |
+| Cells out of state in the retention, wake and leakage benches (0) | 0 | 0 | 0 | 0 | 0 |
+| Header gate below VDD where the wake bench starts, mV (at most 50) | 0 | 0 | 0 | 0 | 0 |
+| Write margin, mV (at least 100) | 706 | 543 | 868 | 748 | 443 |
+| Bit errors after a 1 us sleep, all 16 words (0) | 0 | 0 | 0 | 0 | 0 |
+| Wake request to first correct read, ns (at most 100 at ss) | | 69.0 | | | |
+| RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 921.3 | 899.6 | |
+| Read access, ns (at most 5, stretch 3.2) | | 1.477 (0 C), 1.465 (70 C) | | | |
+| Array leakage in retention over standby, % (at most 40, stretch 25) | | | 5.28 | | |
+| Power at 50 MHz, mW (at most 0.4) | 0.161 | | | | |
 
-The retention levels at ss, ff and fs (and 29 of 30 samples at ss, 29 at ff and 3 at fs) come from an operating point in which every cell sat metastable at half of VVDD, so the hold SNM figures at those corners are not the design's. The wake and leakage benches now hold the cell states through the operating point and give the true level (1.187 V at ss and 1.262 V at ff). The retention bench has not been moved to that method yet. The design failure notes in `doc/` give the cause, under "Metastable cells at the fast corner's operating point".
+The RBL margin at sf is a row of the project (`rbl_margin_cold`), because only at the cold corners does a missing keeper show. The leakage cell-state check runs at ff alone. `doc/crossings.rst` records the shortest bench of each block at the crossings of the supply and temperature ranges, where no block missed a row.
 
 ## Ports
 
@@ -80,7 +80,21 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 While designing, run one bench at one corner, for example `signoff sim signoff/persist8t.toml function --corner tt`. A whole-macro run holds about 2.5 GB, so `make test` runs at most seven simulations at once.
 
-A whole CI run took 7247 s (about 2 hours) on 8 cores, far past the 30-minute aim. The retention bench (155 runs, 521 CPU minutes) and the function and wake benches (about 25 minutes a corner each) take most of it.
+The `.ci/run` of the commit named under Results took 2543 s of `make test` on 8 cores up to the end of `signoff run` on `signoff/persist8t.toml` (2180 s of it in the spec check, 359 s in the faults), and `signoff run` on `signoff/persist8t_core.toml` took 75 s on its own afterwards, so a whole run takes about 44 minutes, still past the 30-minute aim. That run failed at the fault `clamp_wire`, whose patch no longer reaches the drawn clamp; the fault is now listed in `signoff/pending`. The bench times that it printed, from the deck and log times of each run with seven runs at once, are below.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| function | 5 | 93.3 | 19.1 |
+| wake | 5 | 74.4 | 15.3 |
+| retention | 155 | 55.2 | 0.5 |
+| rbl_margin | 2 | 11.2 | 5.7 |
+| read_access | 2 | 7.7 | 4.0 |
+| power | 1 | 7.2 | 7.2 |
+| leakage | 1 | 1.5 | 1.5 |
+| write_margin | 5 | 0.0 | 0.0 |
+| core_leakage (core configuration) | 1 | 1.1 | 1.1 |
+
+The function and wake runs take about 17 minutes each with seven runs at once, against about 9 minutes alone, so they set the length of the run.
 
 ## Core layout
 
