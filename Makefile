@@ -6,6 +6,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a whole-macro ngspice run holds about 2.5 GB, so seven at once fit in 24 GB
 JOBS ?= 7
+# and glibc's malloc puts that on transparent huge pages: beside two other runs a leakage run
+# took 114 s instead of 130 s, with the same figures
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 INCLUDES := function_inputs read_access_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
 	asleep_inputs states_checkerboard states_zero cell_nodes
 
@@ -51,11 +54,21 @@ measure-test:
 	@echo "== measurement tests"
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log: the core's configuration (layout
+# checks and one short bench of the core alone) takes one core beside the macro's seven runs.
 signoff: all
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); jobs=$(JOBS); \
+	  case $$name in *_core) jobs=1;; esac; \
+	  ( signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  rc=$$(cat build/logs/$$name.rc); echo "== signoff run $$config exit code $$rc"; \
+	  test "$$rc" = 0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

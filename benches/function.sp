@@ -11,6 +11,9 @@ persist8t function: checkerboard and inverse on 16 words at 50 MHz
 + v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device.
+* This bench keeps trtol at 1: with xtrtol=2, 3 and 7 the precharge order margin at tt moved
+* from 0.1209 ns to 0.1197, 0.1186 and 0.1106 ns, more than 1 %.
 tran 20p {$stop_ns}n 0 1n
 set wr_singlescale
 set wr_vecnames

@@ -113,14 +113,17 @@ def held_states(words):
     their own levels, and the first time step releases every cell.
 
     The cell nodes carry the extracted core's flat names (xr0_xc0_q for xr0.xc0.q), because
-    signoff does not map the schematic's names onto a core that sits inside the macro.
+    signoff does not map the schematic's names onto a core that sits inside the macro. After the
+    release each hold keeps 1e-18 S, 1.3 aA at the retention level and far below the array's
+    leakage, so that a node which a faulty layout no longer names is not left alone in the
+    matrix: the deck then runs, and the cell-state checks count that cell as a failure.
     """
     lines = ["* cell states held for the starting operating point"]
     for word in range(WORDS):
         for bit in range(BITS):
             one = (words[word] >> bit) & 1
             node = f"xdut.xcore.xr{word}_xc{bit}_{'qb' if one else 'q'}"
-            lines.append(f"bhold_{word}_{bit} {node} 0 i=v({node})*(time > 0 ? 0 : 1)")
+            lines.append(f"bhold_{word}_{bit} {node} 0 i=v({node})*(time > 0 ? 1e-18 : 1)")
     return lines + [""]
 
 

@@ -97,6 +97,77 @@ def load_table(path):
     return Table(path, names, data)
 
 
+def load_raw(path):
+    """An ngspice raw file written with filetype=ascii, as a Table of its real vectors."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+    fields = {}
+    for number, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        if key == "Variables":
+            variables_at = number + 1
+            break
+        if colon:
+            fields[key] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no 'Variables:' line")
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags are '{fields.get('Flags')}', not real")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no readable variable and point counts") from None
+    raw_names = []
+    for line in lines[variables_at:variables_at + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(raw_names)):
+            raise MeasureError(f"{path}: variable line '{line.strip()}' is garbled")
+        raw_names.append(words[1])
+    if variables_at + count >= len(lines) or lines[variables_at + count].strip() != "Values:":
+        raise MeasureError(f"{path}: no 'Values:' line after {count} variables")
+    values = " ".join(lines[variables_at + count + 1:]).split()
+    if len(values) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(values)} numbers where {points} points of {count} variables need {points * (count + 1)}")
+    try:
+        data = np.array(values, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.array_equal(data[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: the point numbers do not run from 0 to {points - 1}")
+    names = [normalise(name) for name in raw_names]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: two vectors read as one name")
+    data = data[:, 1:]
+    if points < 2 or not np.isfinite(data).all() or (np.diff(data[:, 0]) <= 0).any():
+        raise MeasureError(f"{path}: too few points, a value that is not finite, or a scale that does not increase")
+    return Table(path, names, data)
+
+
+def cell_state_failures(table, at, words=WORDS, bits=WORD_BITS, supply="vvdd"):
+    """Cells whose two nodes are less than half of the array supply apart at a time, and the supply.
+
+    A cell whose nodes are not in the table counts as a failure, and so does every cell
+    when the supply is not: a check that cannot see the cell does not pass it.
+    """
+    if supply not in table.columns:
+        return words * bits, None, [supply]
+    level = float(table.value(supply, at))
+    failures, missing = 0, []
+    for word in range(words):
+        for bit in range(bits):
+            nodes = [f"xr{word}_xc{bit}_{node}" for node in ("q", "qb")]
+            absent = [node for node in nodes if node not in table.columns]
+            if absent:
+                missing += absent
+                failures += 1
+            elif abs(table.value(nodes[0], at) - table.value(nodes[1], at)) < level / 2:
+                failures += 1
+    return failures, level, missing
+
+
 class Table:
     def __init__(self, path, names, data):
         self.path = path

@@ -6,6 +6,10 @@ persist8t power: alternating reads and writes of alternating data at 50 MHz
 .save i(vvdd) i(vvdda) v(vdd) v(q0) v(ready)
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device;
+* here those are the sequencer's digital model and its bridges, so the bench keeps 7:
+* in signoff sim runs at tt the power moved from 0.16098 mW to 0.16195 mW (0.6 %), with fewer time points.
+set xtrtol=7
 tran 20p {$stop_ns}n 0 1n
 
 * mean supply current over whole cycles, bench drivers left out

@@ -6,6 +6,9 @@ persist8t read access: every bit in 0-after-1, 1-after-0 and 1-after-1
 .include $ROOT/benches/pins.sp
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device.
+* This bench keeps trtol at 1: with xtrtol=7 the access at ss, 0 C moved
+* from 1.4766 ns to 1.5139 ns, more than 1 %.
 tran 20p {$stop_ns}n 0 1n
 set wr_singlescale
 set wr_vecnames

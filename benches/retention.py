@@ -11,6 +11,9 @@ import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# The level deck's second operating point, at a tenfold lower gmin, up to the end of its control block
+GMIN_SHIFT_BLOCK = r"(?s)^\* repeat the operating point with a tenfold lower gmin$.*?(?=^\.endc$)"
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
@@ -52,10 +55,16 @@ def main():
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
 
     # level of the whole macro asleep
+    # The retention_gmin row is judged on the run without mismatch at each corner, so a mismatch
+    # sample leaves out the second operating point at the lower gmin, a third of the deck's time.
     level_deck = folder / "retention_level.sp"
-    write_deck(ROOT / "benches" / "retention_level.sp", level_deck, header, netlist)
-    level = measure.printed_figures(run(level_deck, folder),
-                                    ["vret_v", "hdr_gate_drop_mv", "cell_state_failures", "gmin_shift_mv"])
+    names = ["vret_v", "hdr_gate_drop_mv", "cell_state_failures", "gmin_shift_mv"]
+    replace = []
+    if os.environ.get("SIGNOFF_SEED"):
+        names.remove("gmin_shift_mv")
+        replace.append((GMIN_SHIFT_BLOCK, ""))
+    write_deck(ROOT / "benches" / "retention_level.sp", level_deck, header, netlist, replace)
+    level = measure.printed_figures(run(level_deck, folder), names)
     measure.print_figures(level.items())
     if level["cell_state_failures"] != 0:
         raise measure.MeasureError(f"{int(level['cell_state_failures'])} cells lose their state at the retention level")

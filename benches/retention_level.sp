@@ -7,7 +7,9 @@ persist8t retention level: the whole macro asleep with every cell held in its st
 .save v(vdd) v(xdut.hdr_gate) v(xdut.xcore.vvdd)
 
 * At the cold corners the array leaks a few picoamperes, so gmin must stay far below 1e-12 S.
-.option gmin=1e-16
+* Plain Newton never reaches this operating point in 100 iterations, so noopiter goes straight to
+* gmin stepping: the same level, with a quarter fewer iterations.
+.option gmin=1e-16 noopiter
 
 .control
 * take the level at the starting operating point, then release the cells for 10 ns

@@ -11,6 +11,10 @@ persist8t wake: 1 us sleep from the retention operating point, then reads
 .option gmin=1e-16
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device;
+* here those are the sequencer's digital model and its bridges, so the bench keeps 7:
+* in signoff sim runs at ss the first correct read moved from 68.969 ns to 69.000 ns (0.05 %), with fewer time points.
+set xtrtol=7
 tran 20p {$stop_ns}n 0 1n
 
 * starting point: the operating point with the co-simulated sequencer

@@ -86,3 +86,8 @@ Clamp fault planted in the schematic of a drawn block
 -----------------------------------------------------
 
 The fault ``clamp_wire`` replaces the clamp by a 1 ohm strap in ``cells/header.sp``. It was caught while the macro simulated the schematic core (99.7 % retention leakage at ff). Once the core was drawn, every bench simulates its extracted netlist, and ``cells/header.sp`` is only the schematic that LVS compares the layout with. In the CI run of the commit "Complete the crossings record, and describe the drawn core and the bench layout in the README" the patched leakage run stopped with "Timestep too small" at its first time point, and signoff did not count a run without a figure as a catch. The fault entry is taken out and the fault is listed in ``signoff/pending`` until it is drawn in ``layout/core.tcl``.
+
+Clamp fault drawn in the layout, and a leakage bench that needed the schematic's names
+--------------------------------------------------------------------------------------
+
+The fault ``clamp_wire`` now patches ``layout/core.tcl``: the clamp's drain strap runs up to the VDDA rail, so metal ties VVDD to VDDA beside the clamp. In a ``signoff sim`` run of the leakage bench at ff on a patched copy the run stopped again with "Timestep too small" at its first time point. Cause: the short makes the drawn core differ from its schematic, and signoff then leaves the extracted nets with names taken from their place in the drawing (``net_8_225_15_26``) instead of the schematic's (``xr0_xc0_q``). The bench's 256 cell holds then sat on nodes that nothing else touched, and each was released to a zero conductance, which left the matrix singular. Fix: each hold keeps 1e-18 S after its release (1.3 aA at the retention level, against the array's nanoamperes at ff), and the leakage bench writes its saved nodes to an ascii raw file from which ``benches/post_leakage.py`` counts the cell states, counting a cell whose nodes are not in the netlist as a failure, and every cell when VVDD is not. The next run of the patched copy at ff gave a figure: 150532 % retention leakage and 256 cell-state failures, so the fault is caught by ``retention_leakage``. Tests: ``tests/test_measure.py`` (raw file reader, cell-state count with missing nodes, the post script), and the ``clamp_wire`` fault in ``signoff/persist8t.toml``.

@@ -138,3 +138,13 @@ These cases came from reading the landed benches and from planting the circuit f
      - high
      - A project row ``rbl_margin_cold`` runs the same bench at sf, 0 C, where the clean column gives 899.6 mV and the column without its keeper -104.4 mV.
      - ``[[fault]] keeper_missing`` against ``spec:rbl_margin_cold``.
+   * - 6
+     - The clamp fault, once drawn in the layout, made the drawn core differ from its schematic, so the extracted cells lost their schematic names; the leakage bench's cell holds then sat on nodes that nothing else touched, and the run stopped with "Timestep too small" instead of giving a figure.
+     - medium
+     - Each hold keeps 1e-18 S after its release, and the leakage bench counts cell states from a raw file of the nodes that exist, counting a missing cell as a failure.
+     - ``[[fault]] clamp_wire`` against ``spec:retention_leakage`` (150532 % at ff in a ``signoff sim`` run of a patched copy), and the raw-file tests in ``tests/test_measure.py``.
+   * - 7
+     - The sequencer's d_cosim model and its bridges are XSPICE devices, and ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 for them, so every macro bench took about twice the time points that its analog nodes need.
+     - medium
+     - The wake, power, leakage and RBL margin benches keep the tolerance at 7 (``set xtrtol=7``), where their figures moved by 0.6 % or less; the function and read access benches keep 1, where their figures moved by more than 1 %.
+     - Each deck's comment names its ``signoff sim`` comparison; ``.ci/run`` prints each bench's time.

@@ -553,3 +553,142 @@ def test_retention_command_fails_without_signoff_environment(tmp_path):
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 1
     assert "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR not set" in result.stderr
+
+
+# Leakage bench: raw file and cell states
+
+def raw_file(path, columns, flags="real"):
+    """An ngspice ascii raw file with these named columns, the first being time."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.15e}")
+        lines += [f"\t{columns[name][point]:.15e}" for name in names[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def array_columns(level, flipped=(), closed=(), missing=()):
+    """VVDD at a level and every cell holding checkerboard data, at 0 and 10 ns.
+
+    A flipped cell holds the inverse; a closed cell has both nodes 0.1 V apart; a missing
+    cell has no nodes.
+    """
+    columns = {"time": [0.0, 10e-9], "v(xdut.xcore.vvdd)": [level, level]}
+    for word in range(measure.WORDS):
+        for bit in range(measure.WORD_BITS):
+            if (word, bit) in missing:
+                continue
+            one = (word + bit) % 2 ^ ((word, bit) in flipped)
+            high, low = (level, 0.0) if (word, bit) not in closed else (0.55 * level, 0.45 * level)
+            columns[f"v(xdut.xcore.xr{word}_xc{bit}_q)"] = [high if one else low] * 2
+            columns[f"v(xdut.xcore.xr{word}_xc{bit}_qb)"] = [low if one else high] * 2
+    return columns
+
+
+def test_raw_file_reads_named_columns(tmp_path):
+    path = raw_file(tmp_path / "a.raw", {"time": [0.0, 1e-9, 2e-9], "v(x.vvdd)": [1.0, 1.2, 1.4], "i(vvdda)": [-1e-9, -2e-9, -3e-9]})
+    table = measure.load_raw(path)
+    assert table.names == ["time", "vvdd", "i(vvdda)"]
+    assert table.value("vvdd", 1.5e-9) == pytest.approx(1.3)
+    assert table.value("i(vvdda)", 2e-9) == pytest.approx(-3e-9)
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda text: text.replace("No. Points: 3", "No. Points: 4"), "numbers where"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "not real"),
+    (lambda text: text.replace("Values:", "Numbers:"), "no 'Values:' line"),
+    (lambda text: text.replace("1.200000000000000e+00", "1.2x"), "not a number"),
+    (lambda text: text.replace("\t1\tv(x.vvdd)", "\t5\tv(x.vvdd)"), "garbled"),
+    (lambda text: text[:text.index("Variables:")], "no 'Variables:' line"),
+])
+def test_raw_file_rejects_damage(tmp_path, damage, reason):
+    path = raw_file(tmp_path / "a.raw", {"time": [0.0, 1e-9, 2e-9], "v(x.vvdd)": [1.0, 1.2, 1.4]})
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(MeasureError, match=reason):
+        measure.load_raw(path)
+
+
+def test_raw_file_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.load_raw(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("flipped, closed, failures", [
+    ((), (), 0),
+    (((3, 4),), (), 0),                       # a cell that holds the other value still holds a state
+    ((), ((0, 0),), 1),
+    ((), ((0, 0), (15, 15), (7, 9)), 3),
+])
+def test_cell_states_count_closed_cells(tmp_path, flipped, closed, failures):
+    table = measure.load_raw(raw_file(tmp_path / "a.raw", array_columns(1.3, flipped, closed)))
+    found, level, missing = measure.cell_state_failures(table, 5e-9)
+    assert (found, missing) == (failures, [])
+    assert level == pytest.approx(1.3)
+
+
+def test_cell_states_threshold_is_half_the_supply(tmp_path):
+    # nodes 0.6 x level apart hold a state, 0.48 x level apart do not
+    columns = array_columns(1.3, closed=((2, 2),))
+    columns["v(xdut.xcore.xr2_xc2_q)"] = [0.8 * 1.3] * 2
+    columns["v(xdut.xcore.xr2_xc2_qb)"] = [0.2 * 1.3] * 2
+    table = measure.load_raw(raw_file(tmp_path / "a.raw", columns))
+    assert measure.cell_state_failures(table, 5e-9)[0] == 0
+    columns["v(xdut.xcore.xr2_xc2_q)"] = [0.74 * 1.3] * 2
+    columns["v(xdut.xcore.xr2_xc2_qb)"] = [0.26 * 1.3] * 2
+    table = measure.load_raw(raw_file(tmp_path / "b.raw", columns))
+    assert measure.cell_state_failures(table, 5e-9)[0] == 1
+
+
+def test_cell_states_count_missing_nodes_as_failures(tmp_path):
+    table = measure.load_raw(raw_file(tmp_path / "a.raw", array_columns(1.3, missing=((1, 1), (2, 3)))))
+    found, _, missing = measure.cell_state_failures(table, 5e-9)
+    assert found == 2
+    assert sorted(missing) == ["xr1_xc1_q", "xr1_xc1_qb", "xr2_xc3_q", "xr2_xc3_qb"]
+
+
+def test_cell_states_without_supply_fail_every_cell(tmp_path):
+    columns = array_columns(1.3)
+    del columns["v(xdut.xcore.vvdd)"]
+    table = measure.load_raw(raw_file(tmp_path / "a.raw", columns))
+    assert measure.cell_state_failures(table, 5e-9) == (256, None, ["vvdd"])
+
+
+def test_leakage_post_script(tmp_path):
+    raw_file(tmp_path / "leakage.raw", array_columns(1.25, closed=((4, 5),)))
+    result, values = run_post("post_leakage.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values == pytest.approx({"vret_v": 1.25, "cell_state_failures": 1})
+
+
+def test_leakage_post_script_fails_without_raw_file(tmp_path):
+    result, values = run_post("post_leakage.py", tmp_path)
+    assert result.returncode == 1
+    assert values == {}
+    assert "cannot read" in result.stderr
+
+
+def test_retention_sample_deck_leaves_out_the_gmin_shift(tmp_path):
+    import retention
+
+    source = ROOT / "benches/retention_level.sp"
+    sample = tmp_path / "sample.sp"
+    retention.write_deck(source, sample, "h", "n", [(retention.GMIN_SHIFT_BLOCK, "")])
+    text = sample.read_text()
+    assert "gmin=1e-17" not in text and "gmin_shift_mv" not in text
+    assert 'echo "vret_v = $&vret"' in text and text.rstrip().endswith(".endc\n.end")
+    assert "gmin=1e-17" in source.read_text()
+
+
+def test_retention_sample_deck_fails_without_the_gmin_block(tmp_path):
+    import retention
+
+    source = tmp_path / "source.sp"
+    source.write_text("title line\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="matches 0 lines"):
+        retention.write_deck(source, tmp_path / "deck.sp", "h", "n", [(retention.GMIN_SHIFT_BLOCK, "")])
