@@ -4,13 +4,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# a whole-macro ngspice run holds about 2.5 GB, so seven at once fit in 24 GB
-JOBS ?= 7
-# and glibc's malloc puts that on transparent huge pages: beside two other runs a leakage run
-# took 114 s instead of 130 s, with the same figures
+# a whole-macro ngspice run holds about 2.3 GB, so eight at once and the core's configuration
+# fit in 23 GB; a run is bound by its own device evaluation, so the eighth adds its full share
+JOBS ?= 8
+# glibc's malloc puts ngspice's device data on transparent huge pages: beside two other runs a
+# leakage run took 114 s instead of 130 s, with the same figures
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 INCLUDES := function_inputs read_access_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
-	asleep_inputs states_checkerboard states_zero cell_nodes
+	asleep_inputs states_checkerboard states_zero states_rbl_margin cell_nodes
 
 .PHONY: all test measure-test signoff clean
 

@@ -14,6 +14,9 @@ persist8t function: checkerboard and inverse on 16 words at 50 MHz
 * ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device.
 * This bench keeps trtol at 1: with xtrtol=2, 3 and 7 the precharge order margin at tt moved
 * from 0.1209 ns to 0.1197, 0.1186 and 0.1106 ns, more than 1 %.
+* Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
+* tolerances: at tt the order margin moved from 0.120944 ns to 0.120923 ns and the run took 14 % less.
+option bypass=1
 tran 20p {$stop_ns}n 0 1n
 set wr_singlescale
 set wr_vecnames

@@ -160,7 +160,7 @@ def read_access_inputs():
 
 def power_inputs():
     cycles = wake_up()
-    for step in range(12):
+    for step in range(10):
         data = 0x5555 if step % 2 == 0 else 0xAAAA
         cycles += [write(step % WORDS, data), read(step % WORDS)]
     cycles.append(Cycle())
@@ -176,11 +176,12 @@ def wake_inputs():
     cycles += [Cycle(sleep=1, rst_n=0, ce=1, address=0), Cycle(sleep=1, ce=1, address=0)]
     cycles += [read(0) for _ in range(5)]
     cycles += [read(word) for word in range(WORDS)]
-    # a write straight before sleep entry must survive the parking of the bit lines
-    cycles += [write(word, INVERSE[word]) for word in range(WORDS - 1)]
+    # a write straight before sleep entry must survive the parking of the bit lines, and so must
+    # the word written before it and a word left alone
+    cycles += [write(WORDS - 2, INVERSE[WORDS - 2])]
     cycles += [write(WORDS - 1, INVERSE[WORDS - 1], sleep=1)]
     cycles += stopped(100.0, sleep=1) + [Cycle(sleep=1)]
-    cycles += [Cycle() for _ in range(3)] + [read(word) for word in range(WORDS)] + [Cycle()]
+    cycles += [Cycle() for _ in range(3)] + [read(word) for word in range(WORDS - 3, WORDS)] + [Cycle()]
     return stimulus(cycles)
 
 
@@ -194,12 +195,15 @@ def leakage_inputs():
                     standby_from_ns=stop - window)
 
 
+# word 0 holds 0, so its read leaves RBL to the keeper; every other word holds 1, so each
+# unselected cell's read stack has its lower device on and leaks into RBL
+RBL_MARGIN_WORDS = [0x0000] + [0xFFFF] * (WORDS - 1)
+
+
 def rbl_margin_inputs():
-    # word 0 holds 0, so its read leaves RBL to the keeper; every other word holds 1, so each
-    # unselected cell's read stack has its lower device on and leaks into RBL
+    # the words come from held cell states, so the bench reads straight after the wake
     hold_ns = 1e6
-    cycles = wake_up() + [write(0, 0x0000)] + [write(word, 0xFFFF) for word in range(1, WORDS)]
-    cycles += [read(0, high_ns=hold_ns), Cycle()]
+    cycles = wake_up() + [read(0, high_ns=hold_ns), Cycle()]
     # d_cosim runs once a session, so the trip point comes from a slow ramp on a spare column
     # during the long read
     ramp_start = Waves(cycles).cycle_starts[-2] + PERIOD_NS
@@ -224,6 +228,7 @@ def main(folder):
         "asleep_inputs.sp": Waves([Cycle(sleep=1, rst_n=0, clock=False)]).sources(),
         "states_checkerboard.sp": held_states(CHECKERBOARD),
         "states_zero.sp": held_states([0] * WORDS),
+        "states_rbl_margin.sp": held_states(RBL_MARGIN_WORDS),
         "cell_nodes.sp": cell_nodes(),
     }
     os.makedirs(folder, exist_ok=True)

@@ -2,7 +2,7 @@ persist8t RBL margin: a read of 0 with the clock held high for 1 ms at the fast 
 .include $ROOT/benches/macro.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/rbl_margin_inputs.sp
-.include $ROOT/build/benches/states_zero.sp
+.include $ROOT/build/benches/states_rbl_margin.sp
 .save v(vdd) v(xdut.latch_en) v(q0) v(ready) v(trip_rbl) v(xtrip.sense)
 + v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7)
 + v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)

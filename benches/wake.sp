@@ -15,6 +15,9 @@ persist8t wake: 1 us sleep from the retention operating point, then reads
 * here those are the sequencer's digital model and its bridges, so the bench keeps 7:
 * in signoff sim runs at ss the first correct read moved from 68.969 ns to 69.000 ns (0.05 %), with fewer time points.
 set xtrtol=7
+* Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
+* tolerances: at ss the first correct read stayed at 69.013 ns.
+option bypass=1
 tran 20p {$stop_ns}n 0 1n
 
 * starting point: the operating point with the co-simulated sequencer

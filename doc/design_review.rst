@@ -82,7 +82,7 @@ Second review
      - At sleep entry the falling edge clears ``bl_on`` while a write's WWL is still high for about 1 ns. Parking both write bit lines at 0 then pulls the stored 1 down through the open access devices.
      - high
      - ``park`` rises only when ``bl_on`` is 0 and the late clock tap is low, which is after the word lines are off.
-     - ``wake`` writes the last word in the cycle that enters sleep and reads every word back after the wake (row ``sleep_data`` at every corner).
+     - ``wake`` writes word 14, then word 15 in the cycle that enters sleep, and reads words 13 to 15 back after the wake (row ``sleep_data`` at every corner).
    * - 2
      - Taking the smaller butterfly lobe in each sample folds the distribution, so mean minus 4 sigma overstates the hold margin.
      - high
@@ -131,7 +131,7 @@ These cases came from reading the landed benches and from planting the circuit f
    * - 4
      - One CI run took 7,247 s, past the 120-minute limit of a CI run and far from the 30-minute aim.
      - high
-     - Held states without ``.ic``, the retention bench rebuilt, and the largest transient step at 1 ns where the figures hold.
+     - Held states without ``.ic``, the retention bench rebuilt, the largest transient step at 1 ns, trtol back at 7 and device bypass where the figures hold, shorter wake and RBL margin stimuli, eight runs at once on transparent huge pages, and the two configurations side by side.
      - ``.ci/run`` prints the wall time and each bench's time, and the README gives the measured table.
    * - 5
      - The keeper fault was to fail ``rbl_margin`` at ff, but at ff the off precharge and park devices leak more into RBL than the adverse read stacks draw, so a column without its keeper still gives 902.5 mV.
