@@ -15,7 +15,8 @@ persist8t function: checkerboard and inverse on 16 words at 50 MHz
 * This bench keeps trtol at 1: with xtrtol=2, 3 and 7 the precharge order margin at tt moved
 * from 0.1209 ns to 0.1197, 0.1186 and 0.1106 ns, more than 1 %.
 * Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
-* tolerances: at tt the order margin moved from 0.120944 ns to 0.120923 ns and the run took 14 % less.
+* tolerances: at tt the order margin moved from 0.120944 ns to 0.120923 ns, and a run took 1142 s
+* against 1300 s without it.
 option bypass=1
 tran 20p {$stop_ns}n 0 1n
 set wr_singlescale

@@ -23,7 +23,7 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-Every figure below comes from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, from the `.ci/run` of the commit "Complete the crossings record, and describe the drawn core and the bench layout in the README" on a clean clone. No figure comes from a model. In that run the spec check of `signoff/persist8t.toml` ended OPEN, with only the model, sequencer and flow rows failing, all listed in `signoff/pending`, and the run failed at the fault `clamp_wire` (see Building and testing). `signoff/persist8t_core.toml` passes (SIGNOFF PASS in a `signoff run` after it).
+Every figure below comes from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, from the `.ci/run` of the commit "Shorten the wake and RBL margin stimuli, use device bypass where the figures hold, and run eight simulations at once" on a clean clone. No figure comes from a model. In that run the spec check of `signoff/persist8t.toml` ended OPEN, with only the model, sequencer and flow rows failing, all listed in `signoff/pending`, and both planted circuit faults were caught (`keeper_missing` at -53.9 mV of RBL margin at sf, `clamp_wire` at 150531 % retention leakage at ff). `signoff/persist8t_core.toml` ended in SIGNOFF PASS in the same run.
 
 | Row (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from the periphery at schematic level around the extrac
 | RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 921.3 | 899.6 | |
 | Read access, ns (at most 5, stretch 3.2) | | 1.477 (0 C), 1.465 (70 C) | | | |
 | Array leakage in retention over standby, % (at most 40, stretch 25) | | | 5.28 | | |
-| Power at 50 MHz, mW (at most 0.4) | 0.161 | | | | |
+| Power at 50 MHz, mW (at most 0.4) | 0.162 | | | | |
 
 The RBL margin at sf is a row of the project (`rbl_margin_cold`), because only at the cold corners does a missing keeper show. The leakage cell-state check runs at ff alone. `doc/crossings.rst` records the shortest bench of each block at the crossings of the supply and temperature ranges, where no block missed a row.
 
@@ -80,21 +80,21 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 While designing, run one bench at one corner, for example `signoff sim signoff/persist8t.toml function --corner tt`. A whole-macro run holds about 2.3 GB, so `make test` runs at most eight of them at once, with `signoff/persist8t_core.toml` beside them on one core, and each configuration's output goes to `build/logs/` and is printed when both have ended. The Makefile sets `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, which puts ngspice's device data on transparent huge pages: beside two other runs a leakage run took 114 s instead of 130 s, with the same figures.
 
-The `.ci/run` of the commit named under Results took 2543 s of `make test` on 8 cores up to the end of `signoff run` on `signoff/persist8t.toml` (2180 s of it in the spec check, 359 s in the faults), and `signoff run` on `signoff/persist8t_core.toml` took 75 s on its own afterwards, so a whole run takes about 44 minutes, still past the 30-minute aim. That run failed at the fault `clamp_wire`, whose patch no longer reaches the drawn clamp; the fault is now listed in `signoff/pending`. The bench times that it printed, from the deck and log times of each run with seven runs at once, are below.
+The `.ci/run` of the commit named under Results took 1778 s (29.6 minutes) of `make test` on 8 cores, with `signoff/persist8t_core.toml` run beside `signoff/persist8t.toml`, and 148 s of it went to the planted faults. The whole `.ci/run` took 29 minutes 43 seconds. The bench times that it printed, from the deck and log times of each run with eight runs at once, are below.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| function | 5 | 93.3 | 19.1 |
-| wake | 5 | 74.4 | 15.3 |
-| retention | 155 | 55.2 | 0.5 |
-| rbl_margin | 2 | 11.2 | 5.7 |
-| read_access | 2 | 7.7 | 4.0 |
-| power | 1 | 7.2 | 7.2 |
-| leakage | 1 | 1.5 | 1.5 |
-| write_margin | 5 | 0.0 | 0.0 |
-| core_leakage (core configuration) | 1 | 1.1 | 1.1 |
+| function | 5 | 104.6 | 21.6 |
+| retention | 155 | 39.2 | 0.4 |
+| wake | 5 | 33.9 | 7.1 |
+| read_access | 2 | 12.4 | 6.2 |
+| power | 1 | 4.8 | 4.8 |
+| rbl_margin | 2 | 4.4 | 2.3 |
+| leakage | 1 | 2.3 | 2.3 |
+| write_margin | 5 | 0.1 | 0.0 |
+| core_leakage (core configuration) | 1 | 1.6 | 1.6 |
 
-The function and wake runs take about 17 minutes each with seven runs at once, against about 9 minutes alone, so they set the length of the run.
+The five function runs set the length of the run, so the margin under 30 minutes is small. Each is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four.
 
 ## Core layout
 
@@ -108,7 +108,7 @@ The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Mag
 
 Every deck in `benches/` is short and includes the macro fixture `benches/macro.sp` (macro, supplies, output loads). Stimuli and held cell states are generated from cycle lists by `benches/gen_decks.py` into `build/benches/`, and each deck keeps its measurement in its own `.control` block or in a post script built on `benches/measure.py`. The retention bench is a command (`benches/retention.py`) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state, and counts the cells that lose their state in 10 ns after the release. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
 
-The largest transient step is 1 ns. Against a 100 ps step, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in `signoff sim` runs on the extracted core. ngspice lowers the truncation tolerance `trtol` from 7 to 1 for the whole circuit when it holds an XSPICE device, here the sequencer's `d_cosim` model and its bridges. The wake, power, leakage and RBL margin benches set it back to 7 (`set xtrtol=7`), where their figures moved by 0.6 % or less in `signoff sim` runs on the extracted core: the first correct read after wake from 68.969 ns to 69.000 ns at ss, power from 0.16098 mW to 0.16195 mW at tt, the leakage ratio from 5.27709 % to 5.27705 % at ff, and the RBL margin not at all (921.274 mV at ff). The function and read access benches keep 1, because there the figures moved by more than 1 %: the precharge order margin at tt from 0.1209 ns to 0.1197 ns with `xtrtol=2`, and the read access at ss, 0 C from 1.4766 ns to 1.5139 ns with `xtrtol=7`. The function, wake and power benches also skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (`option bypass=1`): the order margin at tt moved from 0.120944 ns to 0.120923 ns and the function run took 14 % less, the first correct read after wake stayed at 69.013 ns at ss, and the power moved from 0.16195 mW to 0.16160 mW at tt. The wake bench rewrites two words before its second sleep, the last in the cycle that enters sleep, and reads three back, and the RBL margin bench starts from held cell states instead of 16 writes, which gave the same margins (921.27 mV at ff, 899.63 mV at sf). A mismatch sample of the retention bench leaves out the level deck's second operating point at the lower gmin, since the `retention_gmin` row is judged on the run without mismatch at each corner, and both operating points go straight to gmin stepping (`noopiter`), because plain Newton never reached them in 100 iterations.
+The largest transient step is 1 ns. Against a 100 ps step, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in `signoff sim` runs on the extracted core. ngspice lowers the truncation tolerance `trtol` from 7 to 1 for the whole circuit when it holds an XSPICE device, here the sequencer's `d_cosim` model and its bridges. The wake, power, leakage and RBL margin benches set it back to 7 (`set xtrtol=7`), where their figures moved by 0.6 % or less in `signoff sim` runs on the extracted core: the first correct read after wake from 68.969 ns to 69.000 ns at ss, power from 0.16098 mW to 0.16195 mW at tt, the leakage ratio from 5.27709 % to 5.27705 % at ff, and the RBL margin not at all (921.274 mV at ff). The function and read access benches keep 1, because there the figures moved by more than 1 %: the precharge order margin at tt from 0.1209 ns to 0.1197 ns with `xtrtol=2`, and the read access at ss, 0 C from 1.4766 ns to 1.5139 ns with `xtrtol=7`. The function, wake and power benches also skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (`option bypass=1`): the order margin at tt moved from 0.120944 ns to 0.120923 ns and a plain function run took 1142 s against 1300 s without it, each beside one other run, the first correct read after wake stayed at 69.013 ns at ss, and the power moved from 0.16195 mW to 0.16160 mW at tt. The wake bench rewrites two words before its second sleep, the last in the cycle that enters sleep, and reads three back, and the RBL margin bench starts from held cell states instead of 16 writes, which gave the same margins (921.27 mV at ff, 899.63 mV at sf). A mismatch sample of the retention bench leaves out the level deck's second operating point at the lower gmin, since the `retention_gmin` row is judged on the run without mismatch at each corner, and both operating points go straight to gmin stepping (`noopiter`), because plain Newton never reached them in 100 iterations.
 
 ## Layout of the repository
 
