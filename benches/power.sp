@@ -11,7 +11,8 @@ persist8t power: alternating reads and writes of alternating data at 50 MHz
 * in signoff sim runs at tt the power moved from 0.16098 mW to 0.16195 mW (0.6 %), with fewer time points.
 set xtrtol=7
 * Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
-* tolerances: at tt the power moved from 0.16195 mW to 0.16160 mW.
+* tolerances: at tt, in the same run as the two write and read pairs after the window were dropped, the
+* power moved from 0.16195 mW to 0.16160 mW.
 option bypass=1
 tran 20p {$stop_ns}n 0 1n
 

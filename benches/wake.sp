@@ -13,7 +13,8 @@ persist8t wake: 1 us sleep from the retention operating point, then reads
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device;
 * here those are the sequencer's digital model and its bridges, so the bench keeps 7:
-* in signoff sim runs at ss the first correct read moved from 68.969 ns to 69.000 ns (0.05 %), with fewer time points.
+* in signoff sim runs at ss of the earlier stimulus, which rewrote and read back all 16 words
+* after the second sleep, the first correct read moved from 68.969 ns to 69.000 ns (0.05 %).
 set xtrtol=7
 * Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
 * tolerances: at ss the first correct read stayed at 69.013 ns.
