@@ -94,7 +94,7 @@ The `.ci/run` of the commit named under Results took 1778 s (29.6 minutes) of `m
 | write_margin | 5 | 0.1 | 0.0 |
 | core_leakage (core configuration) | 1 | 1.6 | 1.6 |
 
-The five function runs set the length of the run, so the margin under 30 minutes is small. Each is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four.
+The five function runs set the length of the run, so the margin under 30 minutes is small, and it does not hold from run to run: the `.ci/run` of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", which changes only deck comments, took 1857 s (31.0 minutes) of `make test`, with the longest function run at 23.9 minutes and the retention bench at 45.0 CPU minutes, over its 40-minute budget. Each is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four.
 
 ## Core layout
 
