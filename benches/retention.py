@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -75,6 +76,10 @@ def main():
                [(r"^\.param vret=.*$", f".param vret={level['vret_v']:.6g}")])
     run(butterfly_deck, folder)
     measure.print_figures(measure.hold_snm_figures(measure.load_table(folder / "butterfly.dat")))
+
+    # report the CPU time of both decks, which the CI log sums per bench
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"retention: ngspice used {usage.ru_utime + usage.ru_stime:.1f} s of CPU", file=sys.stderr)
 
 
 if __name__ == "__main__":

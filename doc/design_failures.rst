@@ -91,3 +91,18 @@ Clamp fault drawn in the layout, and a leakage bench that needed the schematic's
 --------------------------------------------------------------------------------------
 
 The fault ``clamp_wire`` now patches ``layout/core.tcl``: the clamp's drain strap runs up to the VDDA rail, so metal ties VVDD to VDDA beside the clamp. In a ``signoff sim`` run of the leakage bench at ff on a patched copy the run stopped again with "Timestep too small" at its first time point. Cause: the short makes the drawn core differ from its schematic, and signoff then leaves the extracted nets with names taken from their place in the drawing (``net_8_225_15_26``) instead of the schematic's (``xr0_xc0_q``). The bench's 256 cell holds then sat on nodes that nothing else touched, and each was released to a zero conductance, which left the matrix singular. Fix: each hold keeps 1e-18 S after its release (1.3 aA at the retention level, against the array's nanoamperes at ff), and the leakage bench writes its saved nodes to an ascii raw file from which ``benches/post_leakage.py`` counts the cell states, counting a cell whose nodes are not in the netlist as a failure, and every cell when VVDD is not. The next run of the patched copy at ff gave a figure: 150532 % retention leakage and 256 cell-state failures, so the fault is caught by ``retention_leakage``. Tests: ``tests/test_measure.py`` (raw file reader, cell-state count with missing nodes, the post script), and the ``clamp_wire`` fault in ``signoff/persist8t.toml``.
+
+CI time of the function bench
+-----------------------------
+
+The five function runs need about 110 CPU minutes of the 8 x 30 core minutes that the 30-minute aim allows, and with them the whole of ``make test`` took 29.6 minutes in one CI run and 31.0 minutes in the next (commits "Shorten the wake and RBL margin stimuli, use device bypass where the figures hold, and run eight simulations at once" and "State which runs the bypass and trtol comments of the wake and power decks come from"). Cause: each Newton iteration evaluates about 2,600 kit transistors. The kit's ``nfet_01v8`` and ``pfet_01v8`` are subcircuits whose model parameters depend on each instance's width, so every instance carries its own copy of the binned models (2.4 GB a run), and its body resistor network and drain and source resistances add five internal nodes (16,601 equations). The matrix load takes 15 ms an iteration, and the bench takes 60,000 iterations over 15,719 time points at trtol 1, which ngspice sets for the whole circuit because of the co-simulated sequencer.
+
+Each attempt below is a plain ``ngspice -b`` run, one thread, of the deck that signoff wrote for the function bench at tt in the CI run of the second commit above (extracted core, schematic periphery).
+
+1. A looser truncation error test. With ``xtrtol`` of 2, 3 and 7 the run took 1159, 1014 and 635 s against 1321 s, but the precharge order margin moved from 0.1209 ns to 0.1197, 0.1186 and 0.1106 ns, more than 1 %. The bench keeps trtol 1.
+2. Device bypass. The margin moved from 0.120944 ns to 0.120923 ns and a run alone took 1142 s against 1300 s, but the CI run with it was no shorter. It is kept.
+3. More Newton iterations a time point (``itl4`` of 30, and ``itl4`` of 100 with ``itl3`` of 20) over the first 500 ns. Every run took exactly the same 20,123 iterations, 5,315 time points and 1,278 rejected points as the plain deck, so no point is rejected for want of iterations. The rejections come from the truncation error test itself.
+4. Gear integration over the first 500 ns took 26,222 iterations and 505 s against 20,123 iterations and 395 s with the trapezoidal rule.
+5. A largest step of 2 ns or 5 ns instead of 1 ns gave 15,406 and 15,324 time points and 1294 and 1310 s. The steps are set by the clock and data edges, not by the limit.
+
+The 30-minute aim is therefore not met reliably. It stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time.

@@ -80,9 +80,9 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 While designing, run one bench at one corner, for example `signoff sim signoff/persist8t.toml function --corner tt`. A whole-macro run holds about 2.3 GB, so `make test` runs at most eight of them at once, with `signoff/persist8t_core.toml` beside them on one core, and each configuration's output goes to `build/logs/` and is printed when both have ended. The Makefile sets `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, which puts ngspice's device data on transparent huge pages: beside two other runs a leakage run took 114 s instead of 130 s, with the same figures.
 
-The `.ci/run` of the commit named under Results took 1778 s (29.6 minutes) of `make test` on 8 cores, with `signoff/persist8t_core.toml` run beside `signoff/persist8t.toml`, and 148 s of it went to the planted faults. The whole `.ci/run` took 29 minutes 43 seconds. The bench times that it printed, from the deck and log times of each run with eight runs at once, are below.
+The `.ci/run` of the commit named under Results took 1778 s (29.6 minutes) of `make test` on 8 cores, with `signoff/persist8t_core.toml` run beside `signoff/persist8t.toml`, and 148 s of it went to the planted faults. The whole `.ci/run` took 29 minutes 43 seconds. The bench times that it printed are below. Each is the sum of the runs' times from their deck and log file times, with eight runs at once on eight cores, so it is close to each run's CPU time but includes the slowdown that the runs cause one another.
 
-| Bench | Runs | CPU minutes | Longest run, minutes |
+| Bench | Runs | Run minutes | Longest run, minutes |
 |---|---|---|---|
 | function | 5 | 104.6 | 21.6 |
 | retention | 155 | 39.2 | 0.4 |
@@ -94,7 +94,7 @@ The `.ci/run` of the commit named under Results took 1778 s (29.6 minutes) of `m
 | write_margin | 5 | 0.1 | 0.0 |
 | core_leakage (core configuration) | 1 | 1.6 | 1.6 |
 
-The five function runs set the length of the run, so the margin under 30 minutes is small, and it does not hold from run to run: the `.ci/run` of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", which changes only deck comments, took 1857 s (31.0 minutes) of `make test`, with the longest function run at 23.9 minutes and the retention bench at 45.0 CPU minutes, over its 40-minute budget. Each is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four.
+The five function runs set the length of the run, so the margin under 30 minutes is small, and it does not hold from run to run: the `.ci/run` of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", which changes only deck comments, took 1857 s (31.0 minutes) of `make test`, with the longest function run at 23.9 minutes and the retention bench at 45.0 CPU minutes, over its 40-minute budget. Each is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The retention bench now prints the CPU time of its two decks in each run, and the CI log sums it. In a `signoff sim` of the retention bench at ss the 31 runs used 11.7 to 22.5 s each, 14.1 s on average, which puts the 155 runs of a CI run at about 36 CPU minutes. The 30-minute aim is not met reliably, and it is listed in `signoff/pending`. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench".
 
 ## Core layout
 
