@@ -10,10 +10,10 @@ JOBS ?= 8
 # glibc's malloc puts ngspice's device data on transparent huge pages: beside two other runs a
 # leakage run took 114 s instead of 130 s, with the same figures
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
-INCLUDES := function_inputs read_access_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
+INCLUDES := function_inputs read_access_inputs model_read_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
 	asleep_inputs states_checkerboard states_zero states_rbl_margin cell_nodes
 
-.PHONY: all test measure-test signoff clean
+.PHONY: all test measure-test signoff datasheet clean
 
 all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/power_sequencer_xspice.sp $(INCLUDES:%=build/benches/%.sp) \
 	build/layout/persist8t_core.gds build/benches/core_leakage_lists.sp
@@ -70,6 +70,13 @@ signoff: all
 	  rc=$$(cat build/logs/$$name.rc); echo "== signoff run $$config exit code $$rc"; \
 	  test "$$rc" = 0 || status=1; \
 	done; exit $$status
+
+# Datasheet plots and figure table from the output of the last `make test`; needs matplotlib.
+# RUN names the run in the table, for example RUN='the CI run of the commit "..."'.
+RUN ?= the last make test in this checkout
+datasheet: doc/core_layout.png
+	$(PYTHON) doc/plots.py build/signoff/persist8t doc
+	$(PYTHON) doc/figures.py build/signoff/persist8t build/signoff/persist8t_core '$(RUN)' doc/datasheet_figures.rst
 
 clean:
 	rm -rf build

@@ -158,6 +158,16 @@ def read_access_inputs():
     return stimulus(cycles)
 
 
+def model_read_inputs():
+    # READY rises at the falling edge that ends the fourth cycle, so the writes start in the fifth.
+    # Both words are written because a faulty core can lose the held states' names.
+    cycles = [Cycle(rst_n=0)] + [Cycle() for _ in range(3)]
+    cycles += [write(1, 0x0000), write(0, 0xFFFF), read(1), read(0), read(1)]
+    # let the last read settle with the clock stopped low, which costs no clock edges
+    cycles.append(Cycle(clock=False))
+    return stimulus(cycles)
+
+
 def power_inputs():
     cycles = wake_up()
     for step in range(10):
@@ -221,6 +231,7 @@ def main(folder):
     includes = {
         "function_inputs.sp": function_inputs(),
         "read_access_inputs.sp": read_access_inputs(),
+        "model_read_inputs.sp": model_read_inputs(),
         "power_inputs.sp": power_inputs(),
         "wake_inputs.sp": wake_inputs(),
         "leakage_inputs.sp": leakage_inputs(),

@@ -445,10 +445,10 @@ def wake_figures(table, vdd, preload=None):
     yield "first_read_ns", slowest
 
 
-def read_access_figures(table, vdd):
+def read_access_figures(table, vdd, cases=CASES):
     cycles = find_cycles(table, vdd)
     reads = check_reads(table, vdd, cycles)
-    worst = {case: [None] * WORD_BITS for case in CASES}
+    worst = {case: [None] * WORD_BITS for case in cases}
     previous = None
     for read in reads:
         edge = read.cycle.edge
@@ -463,7 +463,7 @@ def read_access_figures(table, vdd):
             if previous is None:
                 continue
             case = {(1, 0): "0after1", (0, 1): "1after0", (1, 1): "1after1"}.get(((previous >> bit) & 1, new))
-            if case is None:
+            if case not in worst:
                 continue
             access = settled - edge
             if worst[case][bit] is None or access > worst[case][bit]:
@@ -471,13 +471,13 @@ def read_access_figures(table, vdd):
         previous = read.expected
 
     # check coverage
-    gaps = [f"{case} on q{bit}" for case in CASES for bit in range(WORD_BITS) if worst[case][bit] is None]
+    gaps = [f"{case} on q{bit}" for case in cases for bit in range(WORD_BITS) if worst[case][bit] is None]
     if gaps:
         raise MeasureError(f"{table.path}: no read covers {', '.join(gaps)}")
 
-    case_worst = {case: max(worst[case]) / NS for case in CASES}
+    case_worst = {case: max(worst[case]) / NS for case in cases}
     yield "access_ns", max(case_worst.values())
-    for case in CASES:
+    for case in cases:
         yield f"access_{case}_ns", case_worst[case]
 
 
@@ -582,3 +582,232 @@ def reported_failures(script):
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# Model parameters from block benches
+
+SHORT_READ_CASES = ("0after1", "1after0")
+
+
+def short_read_access_figures(table, vdd, cases=SHORT_READ_CASES):
+    """Worst access over the given cases, each of which every bit must show."""
+    return read_access_figures(table, vdd, cases)
+
+
+def switching_threshold(vin, vout, level):
+    """Input at which a monotonic transfer curve crosses the output level; more than one crossing fails."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.size < 2 or vin.shape != vout.shape or not np.isfinite(vin).all() or not np.isfinite(vout).all():
+        raise MeasureError("a transfer curve needs two or more finite points of equal length")
+    if (np.diff(vin) <= 0).any():
+        raise MeasureError("the input of a transfer curve does not increase")
+    above = vout >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if index.size != 1:
+        raise MeasureError(f"the transfer curve crosses {level:.4g} V {index.size} times, not once")
+    first = index[0]
+    fraction = (level - vout[first]) / (vout[first + 1] - vout[first])
+    return vin[first] + fraction * (vin[first + 1] - vin[first])
+
+
+def effective_current(voltage, current, low, high):
+    """Current that moves a fixed capacitance from low to high, or back, in the same time as I(V) does.
+
+    That is the harmonic mean of |I| over [low, high]: (high - low) / integral of dV / |I|.
+    The current must keep one sign and stay non-zero over the range.
+    """
+    voltage, current = np.asarray(voltage, dtype=float), np.asarray(current, dtype=float)
+    if voltage.size < 2 or voltage.shape != current.shape:
+        raise MeasureError("a current sweep needs two or more points of equal length")
+    if not np.isfinite(voltage).all() or not np.isfinite(current).all():
+        raise MeasureError("a current sweep holds a value that is not finite")
+    if (np.diff(voltage) <= 0).any():
+        raise MeasureError("the voltage of a current sweep does not increase")
+    if not low < high:
+        raise MeasureError(f"the range {low:.4g} V to {high:.4g} V is empty")
+    if low < voltage[0] or high > voltage[-1]:
+        raise MeasureError(f"the range {low:.4g} V to {high:.4g} V leaves the sweep "
+                           f"({voltage[0]:.4g} V to {voltage[-1]:.4g} V)")
+
+    # integrate 1/|I| on the sweep points inside the range and its two ends
+    inside = (voltage > low) & (voltage < high)
+    points = np.concatenate(([low], voltage[inside], [high]))
+    values = np.interp(points, voltage, current)
+    if (values > 0).any() and (values < 0).any():
+        raise MeasureError(f"the current changes sign between {low:.4g} V and {high:.4g} V")
+    if (values == 0).any():
+        raise MeasureError(f"the current is zero between {low:.4g} V and {high:.4g} V")
+    resistance = np.trapezoid(1 / np.abs(values), points)
+    return (high - low) / resistance
+
+
+def ramp_capacitance(time, voltage, current, start, level, static=None):
+    """Capacitance from the charge that a ramp moves from a quiet start time until the node reaches a level.
+
+    C = |integral of (I - static(V)) dt| / |V(start) - level|. The static current is a callable of the node
+    voltage (the DC current that the node draws at that level), or None for none.
+    """
+    time, voltage, current = (np.asarray(values, dtype=float) for values in (time, voltage, current))
+    if time.size < 2 or not time.shape == voltage.shape == current.shape:
+        raise MeasureError("a ramp needs two or more points of time, voltage and current of equal length")
+    if not (np.isfinite(time).all() and np.isfinite(voltage).all() and np.isfinite(current).all()):
+        raise MeasureError("a ramp holds a value that is not finite")
+    if (np.diff(time) <= 0).any():
+        raise MeasureError("the time of a ramp does not increase")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the ramp start {start:.4g} s lies outside the table")
+
+    # find the first time after the start that the node reaches the level
+    initial = float(np.interp(start, time, voltage))
+    if initial == level:
+        raise MeasureError(f"the node starts at the level {level:.4g} V")
+    falling = level < initial
+    after = time > start
+    reached = after & ((voltage <= level) if falling else (voltage >= level))
+    if not reached.any():
+        raise MeasureError(f"the node never reaches {level:.4g} V after {start:.4g} s")
+    stop_index = np.flatnonzero(reached)[0]
+    before = stop_index - 1
+    if time[before] <= start:
+        stop = start + (time[stop_index] - start) * (level - initial) / (voltage[stop_index] - initial)
+    else:
+        stop = time[before] + (time[stop_index] - time[before]) * (level - voltage[before]) / (
+            voltage[stop_index] - voltage[before])
+
+    # integrate the charging current over the window
+    points = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    flow = np.interp(points, time, current)
+    if static is not None:
+        flow = flow - np.array([static(value) for value in np.interp(points, time, voltage)])
+    charge = np.trapezoid(flow, points)
+    return abs(charge) / abs(initial - level)
+
+
+CAPACITOR_LINE = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+def net_capacitance(netlist, subckt, net):
+    """Sum of the capacitors of one subcircuit that touch a net, each counted as if to ground."""
+    lines = []
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            if inside or lines:
+                raise MeasureError(f"subcircuit {subckt} is defined twice")
+            inside = True
+        elif keyword == ".ends" and inside:
+            inside = False
+            lines.append(None)
+        elif inside:
+            lines.append(line)
+    if not lines or lines[-1] is not None:
+        raise MeasureError(f"no whole subcircuit {subckt} in the netlist")
+
+    total, count = 0.0, 0
+    for line in lines[:-1]:
+        match = CAPACITOR_LINE.match(line)
+        if match and net.lower() in (match.group(1).lower(), match.group(2).lower()):
+            if match.group(1).lower() == match.group(2).lower():
+                continue
+            total += spice_number(match.group(3))
+            count += 1
+    if not count:
+        raise MeasureError(f"no capacitor of {subckt} touches {net}")
+    return total
+
+
+def crossing_time(table, name, level, rising, start, stop, last=False):
+    """First (or last) time in [start, stop) that a signal crosses the level in the given direction."""
+    times, directions = table.crossings(name, level, start, stop)
+    match = times[directions == (1 if rising else -1)]
+    if not match.size:
+        direction = "rises" if rising else "falls"
+        raise MeasureError(f"{table.path}: {name} never {direction} through {level:.4g} V "
+                           f"between {start / NS:.3f} ns and {stop / NS:.3f} ns")
+    return match[-1] if last else match[0]
+
+
+def read_stage_delays(table, vdd, trip):
+    """Stage delays of one read of a 1: clock buffer, word line, sense and latch, output driver, in ns.
+
+    Each stage runs from the 50 % point of its input (the sense trip point on RBL) to that of its output.
+    The output gate and Q are taken at their last crossings, after any dip at the start of the read.
+    """
+    table.require(["clk", "rd_en", "rwl0", "rbl0", "out_n", "q0"])
+    end = table.time[-1]
+    half = vdd / 2
+    edge = crossing_time(table, "clk", half, True, table.time[0], end)
+    enable = crossing_time(table, "rd_en", half, True, edge, end)
+    line = crossing_time(table, "rwl0", half, True, enable, end)
+    sensed = crossing_time(table, "rbl0", trip, False, line, end)
+    gate = crossing_time(table, "out_n", half, False, sensed, end, last=True)
+    output = crossing_time(table, "q0", half, True, gate, end, last=True)
+    for name in ("out_n", "q0"):
+        if (table.value(name, end) >= half) != (name == "q0"):
+            raise MeasureError(f"{table.path}: {name} ends the read on the wrong side of {half:.4g} V")
+    yield "clock_buffer_ns", (enable - edge) / NS
+    yield "word_line_ns", (line - enable) / NS
+    yield "sense_latch_ns", (gate - sensed) / NS
+    yield "drive_ns", (output - gate) / NS
+
+
+def butterfly_loop_gain(vin, out1, out2):
+    """Loop gain of two half cells at their metastable point, the product of each curve's slope where out = in.
+
+    The pair holds a state, and its butterfly has two lobes, exactly when this exceeds 1. The largest
+    square of the butterfly is no test here: with a gain under 1 the two curves still part on either
+    side of their one crossing, which reads as two lobes. Each slope is taken over the two sweep steps
+    either side of the crossing. Where the n-well's junction leakage lifts an output above every input
+    of a low supply, that curve has no crossing and the pair no gain.
+    """
+    vin, out1, out2 = (np.asarray(values, dtype=float) for values in (vin, out1, out2))
+    if vin.size < 5 or not vin.shape == out1.shape == out2.shape:
+        raise MeasureError("a butterfly needs five or more points of equal length")
+    if not (np.isfinite(vin).all() and np.isfinite(out1).all() and np.isfinite(out2).all()):
+        raise MeasureError("a butterfly holds a value that is not finite")
+    if (np.diff(vin) <= 0).any():
+        raise MeasureError("vin does not increase along the butterfly sweep")
+    gain = 1.0
+    for out in (out1, out2):
+        above = out > vin
+        falls = np.flatnonzero(above[:-1] & ~above[1:])
+        if not falls.size:
+            return 0.0
+        first = max(falls[0] - 1, 0)
+        last = min(falls[0] + 2, vin.size - 1)
+        gain *= abs((out[last] - out[first]) / (vin[last] - vin[first]))
+    return gain
+
+
+def retention_floor(levels, gains):
+    """Lowest supply from which every higher supply of the sweep gives the half cells a loop gain above 1."""
+    if len(levels) != len(gains) or not levels:
+        raise MeasureError("the hold sweep needs one loop gain for each supply")
+    order = np.argsort(levels)
+    levels = [float(levels[index]) for index in order]
+    gains = [float(gains[index]) for index in order]
+    if len(set(levels)) != len(levels):
+        raise MeasureError("the hold sweep repeats a supply")
+    if gains[-1] <= 1:
+        raise MeasureError(f"the cell is not bistable even at the highest supply of the sweep, {levels[-1]:.4g} V")
+    lowest = levels[-1]
+    for level, gain in zip(reversed(levels), reversed(gains)):
+        if gain <= 1:
+            break
+        lowest = level
+    if lowest == levels[0]:
+        raise MeasureError(f"the cell is still bistable at the lowest supply of the sweep, {levels[0]:.4g} V")
+    return lowest

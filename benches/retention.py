@@ -2,13 +2,12 @@
 # Retention level and hold SNM
 
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import measure
+from decks import environment, run as run_deck, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -16,37 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 GMIN_SHIFT_BLOCK = r"(?s)^\* repeat the operating point with a tenfold lower gmin$.*?(?=^\.endc$)"
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise measure.MeasureError(f"{', '.join(missing)} not set")
-    return [Path(os.environ[name]) for name in names]
 
 
-def write_deck(source, target, header, netlist, replace=()):
-    """The bench deck with the corner's header and the cells' netlist included after its title."""
-    title, _, body = source.read_text().partition("\n")
-    for pattern, text in replace:
-        body, count = re.subn(pattern, text, body, flags=re.MULTILINE)
-        if count != 1:
-            raise measure.MeasureError(f"{source}: '{pattern}' matches {count} lines, not one")
-    target.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
 
 
-def run(deck, folder):
-    print(f"retention: running {deck.name}", file=sys.stderr, flush=True)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
-    text = log.read_text()
-    if result.returncode != 0:
-        raise measure.MeasureError(f"{deck.name}: ngspice exits with {result.returncode}; see {log}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|Transient op|gmin stepping failed|source stepping failed", line, re.IGNORECASE):
-            raise measure.MeasureError(f"{deck.name}: {line.strip()}")
-    return text
 
 
 def main():
@@ -65,7 +37,7 @@ def main():
         names.remove("gmin_shift_mv")
         replace.append((GMIN_SHIFT_BLOCK, ""))
     write_deck(ROOT / "benches" / "retention_level.sp", level_deck, header, netlist, replace)
-    level = measure.printed_figures(run(level_deck, folder), names)
+    level = measure.printed_figures(run_deck("retention", level_deck, folder), names)
     measure.print_figures(level.items())
     if level["cell_state_failures"] != 0:
         raise measure.MeasureError(f"{int(level['cell_state_failures'])} cells lose their state at the retention level")
@@ -74,7 +46,7 @@ def main():
     butterfly_deck = folder / "butterfly.sp"
     write_deck(ROOT / "benches" / "butterfly.sp", butterfly_deck, header, netlist,
                [(r"^\.param vret=.*$", f".param vret={level['vret_v']:.6g}")])
-    run(butterfly_deck, folder)
+    run_deck("retention", butterfly_deck, folder)
     measure.print_figures(measure.hold_snm_figures(measure.load_table(folder / "butterfly.dat")))
 
     # report the CPU time of both decks, which the CI log sums per bench

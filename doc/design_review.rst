@@ -44,12 +44,12 @@ First review
      - A ``WAKE_CYCLES`` of 0 still gives a correct read, so the wake rows cannot catch that fault.
      - high
      - The fault aims at the sequencer bench, which checks READY on the third falling edge from its own count.
-     - Sequencer bench and the fault: not built yet, listed in ``signoff/pending``.
+     - ``tests/sequencer_tb.sv`` (bench ``sequencer``, row ``sequencer_bench``) checks READY against its own count of 2 after every wake, and the fault ``wake_cycles_zero`` sets the sequencer's default to 0 in a copy, which the bench fails (14 of 42 checks in a ``signoff sim`` run of a patched copy).
    * - 7
      - With staggered sleep entry, a host that stops the clock once READY falls leaves the array at full supply.
      - medium
      - All four sequencer outputs fall together at the first falling edge with SLEEP = 1 (``rtl/power_sequencer.sv``).
-     - ``wake`` stops the clock right after the entry edge. The sequencer bench case is not built yet and is listed.
+     - ``wake`` stops the clock right after the entry edge, and ``tests/sequencer_tb.sv`` checks all four outputs on that one edge and stops the clock both in sleep and before the entry edge.
    * - 8
      - At ss and sf, 0 C, the default gmin of 1e-12 S carries more current than the array leaks, and the retention level comes out about 0.1 V low.
      - medium
@@ -97,7 +97,7 @@ Second review
      - A read accepted in the cycle that enters sleep has Q forced to 0 half a cycle later, so a host that captures Q at the next rising edge takes 0.
      - medium
      - The port table forbids a read while SLEEP = 1, and the timed model is to flag one.
-     - The README's port table states the rule. The model's flag is not built yet and is listed.
+     - The README's port table states the rule, and the timed model counts and reports such a read, which ``tests/sequencer_tb.sv`` checks.
 
 Third review
 ------------

@@ -1,0 +1,18 @@
+persist8t model bench: short macro read at the model's corner
+.include $ROOT/benches/macro.sp
+.include $ROOT/cells/power_sequencer_xspice.sp
+.model power_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/power_sequencer.vvp"] delay=300p
+.include $ROOT/build/benches/model_read_inputs.sp
+.include $ROOT/build/benches/states_zero.sp
+.include $ROOT/benches/pins.sp
+
+.control
+* Keep trtol at 1 as the read access bench does, because xtrtol=7 moved its access by more than 1 %.
+tran 20p {$stop_ns}n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata model_read.dat v(clk) v(ce) v(we) v(ready) v(sleep) v(a0) v(a1) v(a2) v(a3)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

@@ -1,0 +1,143 @@
+persist8t datasheet
+===================
+
+persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell with a separate two-transistor read stack, so a read never disturbs the storage nodes. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery stays on VDD with the bit lines parked at 0. The macro keeps its data through sleep and wakes to a correct read within 100 ns.
+
+The macro holds no feedback amplifier and no self-biased block, so it has no stability or start-up figure. The read path is a skewed inverter with a keeper, and the clamp is a diode-connected device on the supply, not a regulator. No noise figure applies: a read resolves a full-swing read bit line, and the retention margin is the hold static noise margin given below.
+
+Function
+--------
+
+A read or write takes one clock cycle. With CE = 1 at the rising edge of CLK, the macro writes D to word A when WE = 1, or reads word A to Q when WE = 0. The high phase of CLK accesses the array and the low phase precharges the read bit lines. Q holds the last read word until the next read, and is 0 while the macro sleeps or wakes.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - Periphery supply and ground, 1.62 V to 1.98 V
+   * - VDDA, VSSA
+     - supply
+     - Array supply through the header, and array ground. Tie them to VDD and VSS outside the macro
+   * - CLK
+     - input
+     - Clock, 50 MHz at most, 50 % duty
+   * - CE
+     - input
+     - Access in this cycle
+   * - WE
+     - input
+     - 1 writes, 0 reads
+   * - A[3:0]
+     - input
+     - Word address
+   * - D[15:0]
+     - input
+     - Write data
+   * - Q[15:0]
+     - output
+     - Read data, 0 while the macro is isolated
+   * - SLEEP
+     - input
+     - 1 requests retention, 0 requests the active mode, sampled at the falling edge of CLK
+   * - RST_N
+     - input
+     - Asynchronous reset of the power sequencer, active low. Reset gives the retention state
+   * - READY
+     - output
+     - 1 while accesses are accepted
+
+Timing
+------
+
+.. code-block:: text
+
+           |<------- 20 ns ------->|
+    CLK  __/‾‾‾‾‾‾‾‾‾‾‾\___________/‾‾‾‾‾‾‾‾‾‾‾\____
+    A,D  ==X== stable =====X=====================X===
+    CE,WE   |<-2 ns->|     |<1 ns>|
+    Q    ========X===== read data ======================
+                 |<- access ->|
+
+.. list-table:: Timing requirements and limits
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Clock frequency
+     - 50 MHz at most
+   * - A, D, CE, WE setup to the rising edge of CLK
+     - 2 ns
+   * - A, D, CE, WE hold after the falling edge of CLK
+     - 1 ns
+   * - Read access, rising edge of CLK to valid Q, ss, 1.62 V, 0 C to 70 C
+     - at most 5 ns (table below)
+   * - Longest high phase of CLK during a read
+     - 1 ms, held by the read bit line keeper
+   * - Wake request to first correct read, ss, 1.62 V, 0 C
+     - at most 100 ns (table below)
+
+Sleep and wake
+--------------
+
+You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, turns the header off and parks the bit lines, all on that one edge. A write in the cycle that enters sleep is kept. A read must not be issued while SLEEP is 1, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
+
+In sleep, VVDD decays from VDD to the clamp's retention level. The decay takes longer at the cold corners, because there the array leaks least.
+
+You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header turns on, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge.
+
+.. code-block:: text
+
+    CLK    _/‾\_/‾\_/‾\_ ... stopped ... _/‾\_/‾\_/‾\_/‾\_/‾\_
+    SLEEP  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+    VVDD   ‾‾‾‾‾‾‾\___ retention level ___________/‾‾‾‾‾‾‾‾‾
+    READY  ‾‾‾‾‾‾\_____________________________________/‾‾‾‾
+    Q      == data =\___________ 0 _____________________X== read
+
+Reset (RST_N = 0) puts the sequencer in the retention state. Give RST_N a falling edge, or hold it low across a falling edge of CLK, so that an event-driven simulator leaves no output unknown.
+
+.. figure:: wake_ss.png
+
+   Wake at ss, 1.62 V, 0 C: CLK, SLEEP, VVDD, READY and Q[0] (extracted core, schematic periphery).
+
+Retention
+---------
+
+The main figure of the macro is its retention yield, the hold static noise margin (SNM) of the cell at the retention level under mismatch. The retention level is the settled VVDD from a DC operating point of the whole macro asleep. The SNM is one fixed lobe of the butterfly of the cell's two half cells at that level, taken over 30 fixed-seed mismatch samples at every corner. The limit is 60 mV for the mean minus 4 sigma. The sf corner, where the NMOS is fast and the PMOS slow, has the lowest retention level and the lowest margin.
+
+.. figure:: butterfly_sf.png
+
+   Butterfly of the two half cells at the retention level at sf, the worst corner (schematic half cells, level from the extracted core).
+
+.. figure:: snm_histogram.png
+
+   Hold SNM of the 30 samples at each corner.
+
+Read access against temperature
+-------------------------------
+
+.. figure:: access_temperature.png
+
+   Read access at ss, 1.62 V, at the two temperatures of the CI run (extracted core, schematic periphery).
+
+Figures
+-------
+
+Each row of the specification and of the project is given below with its figure at each corner and the source of the figure. The transistor figures come from the schematic periphery around the extracted core, with the sequencer co-simulated. The model's figures come from the timed SystemVerilog model with parameters from block runs at the same corner.
+
+.. include:: datasheet_figures.rst
+
+Area
+----
+
+The drawn core (the 16 x 16 array and its header) measures 63.00 um by 83.54 um, 5,263 um2, from its layout. The bit cell is 3.70 um by 4.79 um.
+
+The periphery is not drawn, so the whole macro's area is an estimate. The periphery holds about 940 transistors (16 columns of 32, a row decoder of 320, the control block of 80 and the sequencer's buffers). At the density of the drawn core, 2.56 um2 a transistor, that is about 2,400 um2. The sequencer's cells take 393 um2 in the stock flow's layout. The whole macro is therefore estimated at about 8,100 um2.
+
+Timed model
+-----------
+
+``model/persist8t.sv`` is a behavioural model with the macro's ports for your testbench. Its read access is the sum of the clock buffer, word line, read bit line discharge, sense and output delays, and its wake time is the header's settling of VVDD, bounded below by the sequencer's wake count. It charges retention or standby leakage, returns X for a word read before VVDD has settled or after a sleep below the cell's data retention voltage, and flags a read issued while SLEEP is 1. Its parameters come from the model bench, which measures them at each corner. The model's agreement with the transistors is a row of the table above.

@@ -71,7 +71,7 @@ At the first falling edge of CLK with SLEEP = 1 the sequencer clears `ready`, `o
 
 ## Building and testing
 
-You need ngspice 45, Icarus Verilog, Magic and Netgen (for the core layout, its extraction and LVS), Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45, Icarus Verilog, Magic and Netgen (for the core layout, its extraction and LVS), OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD (for the sequencer's flow), Python 3 with NumPy and pytest (and matplotlib for `make datasheet`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make        # sequencer for d_cosim, core layout, generated netlists and bench includes
@@ -110,6 +110,16 @@ Every deck in `benches/` is short and includes the macro fixture `benches/macro.
 
 The largest transient step is 1 ns. Against a 100 ps step, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in `signoff sim` runs on the extracted core. ngspice lowers the truncation tolerance `trtol` from 7 to 1 for the whole circuit when it holds an XSPICE device, here the sequencer's `d_cosim` model and its bridges. The wake, power, leakage and RBL margin benches set it back to 7 (`set xtrtol=7`), where their figures moved by 0.6 % or less in `signoff sim` runs on the extracted core: the first correct read after wake from 68.969 ns to 69.000 ns at ss, power from 0.16098 mW to 0.16195 mW at tt, the leakage ratio from 5.27709 % to 5.27705 % at ff, and the RBL margin not at all (921.274 mV at ff). The function and read access benches keep 1, because there the figures moved by more than 1 %: the precharge order margin at tt from 0.1209 ns to 0.1197 ns with `xtrtol=2`, and the read access at ss, 0 C from 1.4766 ns to 1.5139 ns with `xtrtol=7`. The function, wake and power benches also skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (`option bypass=1`): the order margin at tt moved from 0.120944 ns to 0.120923 ns and a plain function run took 1142 s against 1300 s without it, each beside one other run, the first correct read after wake stayed at 69.013 ns at ss, and the power moved from 0.16195 mW to 0.16160 mW at tt. The wake bench rewrites two words before its second sleep, the last in the cycle that enters sleep, and reads three back, and the RBL margin bench starts from held cell states instead of 16 writes, which gave the same margins (921.27 mV at ff, 899.63 mV at sf). A mismatch sample of the retention bench leaves out the level deck's second operating point at the lower gmin, since the `retention_gmin` row is judged on the run without mismatch at each corner, and both operating points go straight to gmin stepping (`noopiter`), because plain Newton never reached them in 100 iterations.
 
+## Sequencer as logic
+
+`tests/sequencer_tb.sv` is a self-checking testbench around the timed model with the RTL sequencer inside. It checks sleep entry on one falling edge with all four sequencer outputs together, READY on exactly the second falling edge after the header turns on (against its own count, not the sequencer's parameter), SLEEP dropped and raised again during the count, reset during wake, a write in the cycle that enters sleep, a read issued while SLEEP = 1, which the model flags, and a clock stopped in sleep and before the entry edge. `tests/sequencer_reset_tb.sv` counts every sequencer output that is unknown after reset, at power-up with CLK and SLEEP unknown, low, high or toggling, and after a reset in each state with the clock running or stopped. `benches/sequencer.sh` runs both in Icarus as the bench `sequencer` and prints `failures` and `reset_unknowns`. An asynchronous reset held low from time zero without an edge leaves the outputs unknown in Icarus until the first falling clock edge, so the reset test applies reset as an edge, and the datasheet asks for one.
+
+`flow/run_flow.sh` takes the sequencer through the kit's stock OpenROAD flow on sky130hd, from synthesis to the finished layout, in a run folder outside the sources. It then times the routed layout with OpenSTA at the slow (ss, 100 C, 1.60 V, max RC) and fast (ff, -40 C, 1.95 V, min RC) Liberty corners, one at a time, with a 5 % derate, and prints the router's violations and the setup and hold slack. In a `signoff sim` run of the flow bench the layout had 0 router violations, with setup and hold slack of 4.459 ns and 0.560 ns at the slow corner and 5.788 ns and 0.202 ns at the fast corner. The flow's `make lvs` target fails as installed, so the script leaves it out, and the sequencer's layout gets no LVS check.
+
+## Datasheet
+
+`doc/datasheet.rst` is the user guide of the macro, with the table of every row at each corner and its source. `make datasheet` (needs matplotlib) writes its plots and its table, `doc/datasheet_figures.rst`, from the output of the last `make test`.
+
 ## Layout of the repository
 
 | Folder | Holds |
@@ -117,7 +127,9 @@ The largest transient step is 1 ns. Against a 100 ps step, read access at ss mov
 | `cells/` | One SPICE subcircuit a block, and the generators of the core and top netlists |
 | `layout/` | Magic script of the core and the script that draws its picture |
 | `rtl/` | The power-mode sequencer |
+| `model/` | The timed SystemVerilog model |
+| `flow/` | Stock OpenROAD flow settings of the sequencer and the script that runs and times it |
 | `benches/` | ngspice decks, their generator and the measurement code |
 | `signoff/` | The locked limits, the configurations of the macro and of the drawn core, and `pending` |
-| `tests/` | Tests of the measurement code, the cases written here in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, design failure notes, crossings record and the layout picture |
+| `tests/` | Tests of the measurement code, the sequencer and model testbenches, the cases written here in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Datasheet with its plots and their generators, design review table, design failure notes and crossings record |
