@@ -105,4 +105,4 @@ Each attempt below is a plain ``ngspice -b`` run, one thread, of the deck that s
 4. Gear integration over the first 500 ns took 26,222 iterations and 505 s against 20,123 iterations and 395 s with the trapezoidal rule.
 5. A largest step of 2 ns or 5 ns instead of 1 ns gave 15,406 and 15,324 time points and 1294 and 1310 s. The steps are set by the clock and data edges, not by the limit.
 
-The 30-minute aim is therefore not met reliably. It stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time.
+The 30-minute aim is therefore not met reliably. With the model, sequencer and flow benches added, the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 35.1 minutes of ``make test``. The aim stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time.

@@ -17,7 +17,7 @@ SOURCES = {
     "read_access": "extracted core, schematic periphery",
     "leakage": "extracted core, schematic periphery",
     "power": "extracted core, schematic periphery",
-    "write_margin": "schematic periphery, extracted core",
+    "write_margin": "schematic bit cell alone",
     "retention": "level from the extracted core in the schematic periphery, butterfly from the schematic half cells",
     "model": "model, parameters from block runs at the corner",
     "sequencer": "RTL in Icarus",

@@ -23,7 +23,7 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-Every figure below comes from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, from the `.ci/run` of the commit "Shorten the wake and RBL margin stimuli, use device bypass where the figures hold, and run eight simulations at once" on a clean clone. No figure comes from a model. In that run the spec check of `signoff/persist8t.toml` ended OPEN, with only the model, sequencer and flow rows failing, all listed in `signoff/pending`, and both planted circuit faults were caught (`keeper_missing` at -53.9 mV of RBL margin at sf, `clamp_wire` at 150531 % retention leakage at ff). `signoff/persist8t_core.toml` ended in SIGNOFF PASS in the same run.
+The figures below come from the `.ci/run` of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" on a clean clone. The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the four planted faults were caught: `keeper_missing` at -53.9 mV of RBL margin at sf, `clamp_wire` at 150531 % retention leakage at ff, `clamp_wire_model` at 99.7 % model retention leakage at ff, and `wake_cycles_zero` with 14 failed checks of the sequencer bench. The layout fault `header_source_on_vvdd` failed LVS of the core. `doc/datasheet.rst` gives every row at each corner with its source.
 
 | Row (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -44,6 +44,10 @@ Every figure below comes from the periphery at schematic level around the extrac
 | Read access, ns (at most 5, stretch 3.2) | | 1.477 (0 C), 1.465 (70 C) | | | |
 | Array leakage in retention over standby, % (at most 40, stretch 25) | | | 5.28 | | |
 | Power at 50 MHz, mW (at most 0.4) | 0.162 | | | | |
+| Model read access against the transistors, % (at most 10) | 2.90 | 3.73 | 2.15 | 4.06 | 3.33 |
+| Model retention leakage over standby, % (at most 40) | | | 5.28 | | |
+| Sequencer bench failed checks, reset unknowns (0, 0) | 0, 0 | | | | |
+| Sequencer flow: router violations (0), setup and hold slack at slow and fast, ns (at least 0) | 0; 4.459, 0.560; 5.788, 0.202 | | | | |
 
 The RBL margin at sf is a row of the project (`rbl_margin_cold`), because only at the cold corners does a missing keeper show. The leakage cell-state check runs at ff alone. `doc/crossings.rst` records the shortest bench of each block at the crossings of the supply and temperature ranges, where no block missed a row.
 
@@ -80,21 +84,24 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 While designing, run one bench at one corner, for example `signoff sim signoff/persist8t.toml function --corner tt`. A whole-macro run holds about 2.3 GB, so `make test` runs at most eight of them at once, with `signoff/persist8t_core.toml` beside them on one core, and each configuration's output goes to `build/logs/` and is printed when both have ended. The Makefile sets `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, which puts ngspice's device data on transparent huge pages: beside two other runs a leakage run took 114 s instead of 130 s, with the same figures.
 
-The `.ci/run` of the commit named under Results took 1778 s (29.6 minutes) of `make test` on 8 cores, with `signoff/persist8t_core.toml` run beside `signoff/persist8t.toml`, and 148 s of it went to the planted faults. The whole `.ci/run` took 29 minutes 43 seconds. The bench times that it printed are below. Each is the sum of the runs' times from their deck and log file times, with eight runs at once on eight cores, so it is close to each run's CPU time but includes the slowdown that the runs cause one another.
+The `.ci/run` of the commit named under Results took 2107 s (35.1 minutes) of `make test` on 8 cores, with `signoff/persist8t_core.toml` run beside `signoff/persist8t.toml`. The spec check of the macro took 1884 s and its four planted faults 216 s after it. The bench times that it printed are below. Each is the sum of the runs' times from their deck and log file times, with eight runs at once on eight cores, so it is close to each run's CPU time but includes the slowdown that the runs cause one another. The retention and model benches also print the CPU time of their ngspice runs, which the CI log sums.
 
-| Bench | Runs | Run minutes | Longest run, minutes |
-|---|---|---|---|
-| function | 5 | 104.6 | 21.6 |
-| retention | 155 | 39.2 | 0.4 |
-| wake | 5 | 33.9 | 7.1 |
-| read_access | 2 | 12.4 | 6.2 |
-| power | 1 | 4.8 | 4.8 |
-| rbl_margin | 2 | 4.4 | 2.3 |
-| leakage | 1 | 2.3 | 2.3 |
-| write_margin | 5 | 0.1 | 0.0 |
-| core_leakage (core configuration) | 1 | 1.6 | 1.6 |
+| Bench | Runs | Run minutes | ngspice CPU minutes | Longest run, minutes |
+|---|---|---|---|---|
+| function | 5 | 118.7 | | 24.5 |
+| retention | 155 | 41.3 | 39.5 | 0.4 |
+| wake | 5 | 36.5 | | 7.8 |
+| model | 5 | 19.0 | 18.8 | 4.0 |
+| read_access | 2 | 11.4 | | 5.7 |
+| power | 1 | 4.3 | | 4.3 |
+| rbl_margin | 2 | 4.3 | | 2.4 |
+| leakage | 1 | 2.3 | | 2.3 |
+| flow | 1 | 1.2 | | 1.2 |
+| write_margin | 5 | 0.1 | | 0.0 |
+| sequencer | 1 | 0.0 | | 0.0 |
+| core_leakage (core configuration) | 1 | 1.7 | | 1.7 |
 
-The five function runs set the length of the run, so the margin under 30 minutes is small, and it does not hold from run to run: the `.ci/run` of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", which changes only deck comments, took 1857 s (31.0 minutes) of `make test`, with the longest function run at 23.9 minutes and the retention bench at 45.0 CPU minutes, over its 40-minute budget. Each is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The retention bench now prints the CPU time of its two decks in each run, and the CI log sums it. In a `signoff sim` of the retention bench at ss the 31 runs used 11.7 to 22.5 s each, 14.1 s on average, which puts the 155 runs of a CI run at about 36 CPU minutes. The 30-minute aim is not met reliably, and it is listed in `signoff/pending`. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench".
+The run misses the 30-minute aim, and the aim stands in `signoff/pending`. The benches need about 240 minutes of run time, 30 minutes on eight cores before the faults start, and the five function runs alone need about 110 CPU minutes at the truncation tolerance that their order margin needs. Each function run is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench". Two earlier CI runs, before the model, sequencer and flow benches were added, took 29.6 and 31.0 minutes of `make test`.
 
 ## Core layout
 
