@@ -473,6 +473,15 @@ def test_snm_rejects_missing_lobe(tmp_path):
         figures(measure.hold_snm_figures(table))
 
 
+def test_snm_rejects_pair_without_gain(tmp_path):
+    def shallow(gain, middle):
+        return lambda vin: np.clip(middle - gain * (vin - middle), 0.0, 1.0)
+
+    table = measure.load_table(butterfly(tmp_path / "butterfly.dat", shallow(0.5, 0.4), shallow(0.8, 0.6)))
+    with pytest.raises(MeasureError, match="no upper-left lobe"):
+        figures(measure.hold_snm_figures(table))
+
+
 # Post scripts
 
 def test_post_scripts(tmp_path):
