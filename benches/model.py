@@ -134,7 +134,7 @@ def core_parameters(folder, header, netlist, vdd, trip):
     retention = table(folder, "model_retention.dat")
     before, after = 19.9 * NS, 21.9 * NS
     step = retention.value("inject_drive", after) - retention.value("inject_drive", before)
-    rise = retention.value("vvdd_sense", after) - retention.value("vvdd_sense", before)
+    rise = retention.value("vvdd", after) - retention.value("vvdd", before)
     if not 0 < rise <= step * 1.001:
         raise measure.MeasureError(f"VVDD moves by {rise * 1e3:.4g} mV on a {step:.4g} V charge step")
     # A core whose VVDD is VDDA itself takes the whole step, which reads as no capacitance of its own.
@@ -185,8 +185,12 @@ def macro_access(folder, header, netlist, vdd):
     link = folder / "power_sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(sequencer)
+    cosim = (BENCHES / "cosim.sp").read_text()
+    if cosim.count('sim_args=["$ROOT/build/rtl/power_sequencer.vvp"]') != 1:
+        raise measure.MeasureError(f"{BENCHES / 'cosim.sp'} does not name the compiled sequencer once")
+    (folder / "cosim.sp").write_text(cosim.replace("$ROOT/build/rtl/power_sequencer.vvp", "power_sequencer.vvp"))
     deck = write_deck(BENCHES / "model_read.sp", folder / "model_read.sp", header, netlist,
-                      [(r'sim_args=\["\$ROOT/build/rtl/power_sequencer\.vvp"\]', 'sim_args=["power_sequencer.vvp"]')])
+                      [(r"^\.include \$ROOT/benches/cosim\.sp$", ".include cosim.sp")])
     run_deck("model", deck, folder)
     figures = dict(measure.short_read_access_figures(table(folder, "model_read.dat"), vdd))
     for name, value in figures.items():

@@ -13,10 +13,9 @@ vbl bl_drive 0 {vdd * standby}
 * ramp RBL0 alone from VDD in standby, at about the rate of a read
 vrbl0 rbl0_drive 0 pwl(0 {vdd * standby} 20n {vdd * standby} {20n + vdd * 1n} 0)
 
-* sense VVDD
-* A core whose VVDD is shorted to VDDA has no node of that name, so the probe resistor then
-* reads VDDA. Where the node exists it adds 1e-15 S, far below the clamp's conductance.
-evvdd vvdd_sense 0 xcore.vvdd 0 1
+* name VVDD
+* A core whose VVDD is shorted to VDDA has no node of that name, so this resistor then makes
+* the probe read VDDA. Where the node exists it adds 1e-15 S, far below the clamp's conductance.
 rprobe xcore.vvdd vdda 1e15
 
 * step charge into VVDD through a known capacitor in retention
@@ -33,7 +32,7 @@ xcore
 
 * the cold corners leak picoamperes, below the default gmin's share
 .option gmin=1e-16
-.save i(vvdda) i(vvssa) i(vrbl0) v(vvdd_sense) v(rbl0) v(inject_drive)
+.save i(vvdda) i(vvssa) i(vrbl0) v(xcore.vvdd) v(rbl0) v(inject_drive)
 
 .control
 set wr_singlescale
@@ -43,8 +42,8 @@ set wr_vecnames
 tran 100p 22n 0 100p
 meas tran ret_vdda avg i(vvdda) from=18n to=20n
 meas tran ret_vssa avg i(vvssa) from=18n to=20n
-meas tran vret avg v(vvdd_sense) from=18n to=20n
-wrdata model_retention.dat v(vvdd_sense) v(inject_drive)
+meas tran vret avg v(xcore.vvdd) from=18n to=20n
+wrdata model_retention.dat v(xcore.vvdd) v(inject_drive)
 let retention = (abs(ret_vdda) + abs(ret_vssa) + abs(abs(ret_vdda) - abs(ret_vssa))) / 2
 let retention_na = retention * 1e9
 echo "vret_v = $&vret"

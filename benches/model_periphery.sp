@@ -21,38 +21,23 @@ xdec address address address address rd_en wr_en
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder
 
-* load RWL0 with its extracted wire and the read stacks of the other 15 columns, each reading 1
+* load RWL0 with its extracted wire and the other 15 cells of word 0, each holding 1
 cw_rwl0 rwl0 0 {rwl_wire_ff * 1f}
-xaccess1 vdd rwl0 stack1 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata1 stack1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess2 vdd rwl0 stack2 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata2 stack2 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess3 vdd rwl0 stack3 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata3 stack3 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess4 vdd rwl0 stack4 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata4 stack4 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess5 vdd rwl0 stack5 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata5 stack5 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess6 vdd rwl0 stack6 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata6 stack6 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess7 vdd rwl0 stack7 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata7 stack7 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess8 vdd rwl0 stack8 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata8 stack8 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess9 vdd rwl0 stack9 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata9 stack9 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess10 vdd rwl0 stack10 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata10 stack10 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess11 vdd rwl0 stack11 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata11 stack11 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess12 vdd rwl0 stack12 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata12 stack12 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess13 vdd rwl0 stack13 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata13 stack13 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess14 vdd rwl0 stack14 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata14 stack14 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xaccess15 vdd rwl0 stack15 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-xdata15 stack15 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+xrow1 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow2 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow3 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow4 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow5 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow6 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow7 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow8 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow9 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow10 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow11 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow12 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow13 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow14 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow15 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
 
 * attach column 0, the extracted core's share of RBL0, the cell that holds 1 and the output pin load
 xcol rbl0 wbl0 wblb0 data q0 pre_n wd_en latch_en latch_en_n park out_en vdd 0 column
@@ -62,8 +47,23 @@ xcell wwl0 rwl0 wbl0 wblb0 rbl0 vdd 0 vdd bitcell8t
 xload q0 0 0 vdd vdd qload0 sky130_fd_sc_hd__inv_2
 cw_q0 q0 0 10f
 
-* start the cell at 1
+* start every cell at 1
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
+.ic v(xrow1.q)={vdd} v(xrow1.qb)=0
+.ic v(xrow2.q)={vdd} v(xrow2.qb)=0
+.ic v(xrow3.q)={vdd} v(xrow3.qb)=0
+.ic v(xrow4.q)={vdd} v(xrow4.qb)=0
+.ic v(xrow5.q)={vdd} v(xrow5.qb)=0
+.ic v(xrow6.q)={vdd} v(xrow6.qb)=0
+.ic v(xrow7.q)={vdd} v(xrow7.qb)=0
+.ic v(xrow8.q)={vdd} v(xrow8.qb)=0
+.ic v(xrow9.q)={vdd} v(xrow9.qb)=0
+.ic v(xrow10.q)={vdd} v(xrow10.qb)=0
+.ic v(xrow11.q)={vdd} v(xrow11.qb)=0
+.ic v(xrow12.q)={vdd} v(xrow12.qb)=0
+.ic v(xrow13.q)={vdd} v(xrow13.qb)=0
+.ic v(xrow14.q)={vdd} v(xrow14.qb)=0
+.ic v(xrow15.q)={vdd} v(xrow15.qb)=0
 
 .save v(clk) v(rd_en) v(rwl0) v(rbl0) v(xcol.out_n) v(q0)
 

@@ -1,7 +1,6 @@
 persist8t model bench: short macro read at the model's corner
 .include $ROOT/benches/macro.sp
-.include $ROOT/cells/power_sequencer_xspice.sp
-.model power_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/power_sequencer.vvp"] delay=300p
+.include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/model_read_inputs.sp
 .include $ROOT/build/benches/states_zero.sp
 .include $ROOT/benches/pins.sp

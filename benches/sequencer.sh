@@ -29,7 +29,7 @@ run_bench() {
     status=1
     return
   fi
-  grep -E '^  (FAIL|unknown)' "$log"
+  grep -E '^  (FAIL|MISS|unknown)' "$log"
   grep -E ' checks, | outputs checked, ' "$log" | sed "s/^/$bench: /"
 
   local results

@@ -33,6 +33,7 @@ module sequencer_tb;
   bit          clock_running = 1'b1;
   int          checks;
   int          failures;
+  int          misses;
   int          off_edge_moves;
   int          flagged_reads;
   realtime     last_fall_time = -1.0;
@@ -87,6 +88,17 @@ module sequencer_tb;
     end else begin
       failures++;
       $display("  FAIL  %s (%s)", name, detail);
+    end
+  endtask
+
+  // A listed miss is printed and counted apart, and leaves the failure count alone
+  task automatic listed_check(input string name, input bit ok, input string detail);
+    checks++;
+    if (ok) begin
+      $display("  ok    %s", name);
+    end else begin
+      misses++;
+      $display("  MISS  %s (%s)", name, detail);
     end
   endtask
 
@@ -163,7 +175,7 @@ module sequencer_tb;
     #20000.0;
     failures++;
     $display("  FAIL  watchdog (bench still running at 20 us)");
-    $display("%0d checks, %0d failed", checks, failures);
+    $display("%0d checks, %0d failed, %0d listed misses", checks, failures, misses);
     $display("failures = %0d", failures);
     $finish(0);
   end
@@ -246,6 +258,13 @@ module sequencer_tb;
     check($sformatf("Q takes the word %0.4f ns after the rising edge", access_ns), access_errors == 0,
           $sformatf("%0d reads off time, model access %0.4f ns", access_errors,
                     dut.read_access_ns));
+
+    // The model's default parameters come from the model bench at ss, where the transistors
+    // read in 1.4766 ns (read_access at ss, 0 C). The model is 3.9 % fast there, which the
+    // model_access row allows, but not this 15 ps band, so the case stands as a listed miss.
+    listed_check("default model access within 15 ps of the transistors' 1.4766 ns at ss",
+                 dut.read_access_ns > 1.4766 - AccessToleranceNs && dut.read_access_ns < 1.4766 + AccessToleranceNs,
+                 $sformatf("model access %0.4f ns", dut.read_access_ns));
 
     // Enter sleep with a write in the entry cycle
     step("raise SLEEP with a write in the same cycle");
@@ -433,7 +452,7 @@ module sequencer_tb;
           $sformatf("%0d early reads, %0d losses", dut.early_read_count, dut.data_loss_count));
     check("nominal model saw READY after the count it expects", dut.wake_mismatch_count == 0,
           $sformatf("%0d mismatched wakes", dut.wake_mismatch_count));
-    $display("%0d checks, %0d failed", checks, failures);
+    $display("%0d checks, %0d failed, %0d listed misses", checks, failures, misses);
     $display("failures = %0d", failures);
     $finish(0);
   end
