@@ -15,11 +15,11 @@ INCLUDES := function_inputs read_access_inputs model_read_inputs power_inputs wa
 
 .PHONY: all test measure-test signoff datasheet clean
 
-all: build/rtl/power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/power_sequencer_xspice.sp $(INCLUDES:%=build/benches/%.sp) \
+all: build/rtl/persist_power_sequencer.vvp cells/persist8t_core.sp cells/persist8t.sp cells/persist_power_sequencer_xspice.sp $(INCLUDES:%=build/benches/%.sp) \
 	build/layout/persist8t_core.gds build/benches/core_leakage_lists.sp
 
 # sequencer for d_cosim
-build/rtl/power_sequencer.vvp: rtl/power_sequencer.sv
+build/rtl/persist_power_sequencer.vvp: rtl/persist_power_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
@@ -27,7 +27,7 @@ build/rtl/power_sequencer.vvp: rtl/power_sequencer.sv
 cells/persist8t_core.sp: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py $@
 
-cells/persist8t.sp cells/power_sequencer_xspice.sp &: cells/gen_top.py
+cells/persist8t.sp cells/persist_power_sequencer_xspice.sp &: cells/gen_top.py
 	$(PYTHON) cells/gen_top.py cells/persist8t.sp
 
 # core layout; the script exits 1 on any DRC error

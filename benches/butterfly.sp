@@ -7,8 +7,8 @@ vvdd vdd 0 {vdd}
 vretention vretention 0 {vret}
 vparked parked 0 0
 vsweep vin 0 0
-xhalf1 vin out1 vretention 0 vdd halfcell
-xhalf2 vin out2 vretention 0 vdd halfcell
+xhalf1 vin out1 vretention 0 vdd persist_halfcell
+xhalf2 vin out2 vretention 0 vdd persist_halfcell
 xaccess1 parked 0 out1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xaccess2 parked 0 out2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -1,5 +1,5 @@
 * persist8t macro fixture
-.include $ROOT/cells/bitcell8t.sp
+.include $ROOT/cells/persist_bitcell8t.sp
 .include $ROOT/cells/persist8t_core.sp
 .include $ROOT/cells/persist8t.sp
 

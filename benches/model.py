@@ -179,16 +179,16 @@ def macro_access(folder, header, netlist, vdd):
     """Read access of the whole macro, transistors with the extracted core."""
     # Link the compiled sequencer into the run folder, because ngspice expands $ROOT in an include
     # path but not in the co-simulator's arguments, and it lowers the case of those.
-    sequencer = ROOT / "build" / "rtl" / "power_sequencer.vvp"
+    sequencer = ROOT / "build" / "rtl" / "persist_power_sequencer.vvp"
     if not sequencer.is_file():
         raise measure.MeasureError(f"{sequencer} is missing; run make")
-    link = folder / "power_sequencer.vvp"
+    link = folder / "persist_power_sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(sequencer)
     cosim = (BENCHES / "cosim.sp").read_text()
-    if cosim.count('sim_args=["$ROOT/build/rtl/power_sequencer.vvp"]') != 1:
+    if cosim.count('sim_args=["$ROOT/build/rtl/persist_power_sequencer.vvp"]') != 1:
         raise measure.MeasureError(f"{BENCHES / 'cosim.sp'} does not name the compiled sequencer once")
-    (folder / "cosim.sp").write_text(cosim.replace("$ROOT/build/rtl/power_sequencer.vvp", "power_sequencer.vvp"))
+    (folder / "cosim.sp").write_text(cosim.replace("$ROOT/build/rtl/persist_power_sequencer.vvp", "persist_power_sequencer.vvp"))
     deck = write_deck(BENCHES / "model_read.sp", folder / "model_read.sp", header, netlist,
                       [(r"^\.include \$ROOT/benches/cosim\.sp$", ".include cosim.sp")])
     run_deck("model", deck, folder)
@@ -204,7 +204,7 @@ def model_run(folder, parameters):
     overrides = [f"-Pmodel_access_tb.{name}={value:.9e}" for name, value in parameters.items()]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model_access_tb.vvp"), *overrides,
                             str(ROOT / "tests" / "model_access_tb.sv"), str(ROOT / "model" / "persist8t.sv"),
-                            str(ROOT / "rtl" / "power_sequencer.sv")],
+                            str(ROOT / "rtl" / "persist_power_sequencer.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise measure.MeasureError(f"iverilog exits with {build.returncode}: {build.stderr.strip()}")

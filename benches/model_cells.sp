@@ -1,6 +1,6 @@
 persist8t model bench: read port, sense inverter, output load and header
-.include $ROOT/cells/bitcell8t.sp
-.include $ROOT/cells/header.sp
+.include $ROOT/cells/persist_bitcell8t.sp
+.include $ROOT/cells/persist_header.sp
 
 vvdd vdd 0 {vdd}
 
@@ -10,7 +10,7 @@ vvdd vdd 0 {vdd}
 vrbl rbl 0 dc {vdd} pwl(0 {vdd} 0.5n {vdd} {0.5n + vdd * 1n} 0)
 vcell rbl cell_rbl 0
 vrwl rwl 0 0
-xcol rbl wbl wblb d q pre_n wd_en latch_en latch_en_n park out_en vdd 0 column
+xcol rbl wbl wblb d q pre_n wd_en latch_en latch_en_n park out_en vdd 0 persist_column
 
 * hold precharge and park off, the latch open and the output enabled
 vpre pre_n 0 {vdd}
@@ -27,7 +27,7 @@ cw_q q 0 10f
 
 * store 1 in the cell
 * Its write port stays open on WBL = VDD and WBLB = 0, so the storage nodes need no initial state.
-xcell vdd rwl vdd 0 cell_rbl vdd 0 vdd bitcell8t
+xcell vdd rwl vdd 0 cell_rbl vdd 0 vdd persist_bitcell8t
 
 * ramp the output pin load alone
 vpin pin 0 dc 0 pwl(0 0 0.5n 0 {0.5n + vdd * 1n} {vdd})
@@ -36,7 +36,7 @@ cw_pin pin 0 10f
 
 * turn the header switch on and sweep VVDD
 vheader_vvdd header_vvdd 0 {vdd}
-xheader 0 vdd header_vvdd header
+xheader 0 vdd header_vvdd persist_header
 
 .option gmin=1e-15
 

@@ -1,5 +1,5 @@
 persist8t model bench: control, decoder and one column through a read of word 0
-.include $ROOT/cells/bitcell8t.sp
+.include $ROOT/cells/persist_bitcell8t.sp
 .param rwl_wire_ff = 12
 .param rbl_core_ff = 20
 
@@ -16,34 +16,34 @@ vready ready 0 {vdd}
 vbl_on bl_on 0 {vdd}
 vout_en out_en 0 {vdd}
 vaddress address 0 0
-xctl clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd 0 control
+xctl clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd 0 persist_control
 xdec address address address address rd_en wr_en
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 persist_row_decoder
 
 * load RWL0 with its extracted wire and the other 15 cells of word 0, each holding 1
 cw_rwl0 rwl0 0 {rwl_wire_ff * 1f}
-xrow1 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow2 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow3 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow4 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow5 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow6 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow7 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow8 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow9 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow10 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow11 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow12 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow13 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow14 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
-xrow15 0 rwl0 0 0 vdd vdd 0 vdd bitcell8t
+xrow1 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow2 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow3 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow4 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow5 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow6 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow7 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow8 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow9 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow10 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow11 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow12 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow13 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow14 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
+xrow15 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
 
 * attach column 0, the extracted core's share of RBL0, the cell that holds 1 and the output pin load
-xcol rbl0 wbl0 wblb0 data q0 pre_n wd_en latch_en latch_en_n park out_en vdd 0 column
+xcol rbl0 wbl0 wblb0 data q0 pre_n wd_en latch_en latch_en_n park out_en vdd 0 persist_column
 vdata data 0 0
 cw_rbl0 rbl0 0 {rbl_core_ff * 1f}
-xcell wwl0 rwl0 wbl0 wblb0 rbl0 vdd 0 vdd bitcell8t
+xcell wwl0 rwl0 wbl0 wblb0 rbl0 vdd 0 vdd persist_bitcell8t
 xload q0 0 0 vdd vdd qload0 sky130_fd_sc_hd__inv_2
 cw_q0 q0 0 10f
 

@@ -43,8 +43,8 @@ run_bench() {
 }
 
 run_bench sequencer_tb failures \
-  "$root/rtl/power_sequencer.sv" "$root/model/persist8t.sv" "$root/tests/sequencer_tb.sv"
+  "$root/rtl/persist_power_sequencer.sv" "$root/model/persist8t.sv" "$root/tests/sequencer_tb.sv"
 run_bench sequencer_reset_tb reset_unknowns \
-  "$root/rtl/power_sequencer.sv" "$root/tests/sequencer_reset_tb.sv"
+  "$root/rtl/persist_power_sequencer.sv" "$root/tests/sequencer_reset_tb.sv"
 
 exit "$status"

@@ -1,5 +1,5 @@
 * Write margin of the 8T cell
-.include $ROOT/cells/bitcell8t.sp
+.include $ROOT/cells/persist_bitcell8t.sp
 
 * supplies and bit lines
 vdd vdd 0 {vdd}
@@ -8,7 +8,7 @@ vwblb wblb 0 {vdd}
 vwbl wbl 0 {vdd}
 
 * cell under test, read port idle
-xcell wwl 0 wbl wblb vdd vdd 0 vdd bitcell8t
+xcell wwl 0 wbl wblb vdd vdd 0 vdd persist_bitcell8t
 
 * start from a stored 1
 .nodeset v(xcell.q)={vdd} v(xcell.qb)=0

@@ -21,7 +21,7 @@ A ``.nodeset`` on a node that is a port of the top subcircuit failed to take eff
 Co-simulated sequencer after a second analysis
 ----------------------------------------------
 
-The retention deck runs two operating points and a DC butterfly sweep in one session. ``d_cosim`` can run its Icarus model only once a session, so the second analysis printed "mismatched XSPICE/co-simulator input counts" and ran with a dead sequencer, and signoff rejects the log. The sequencer's XSPICE part is now a subcircuit of its own (``power_sequencer_xspice``), and the retention deck includes a stand-in that holds its four outputs at 0, the value that ``d_cosim`` gives at an operating point. The wake deck keeps the co-simulated sequencer and prints the header gate and VVDD at its starting operating point, so row ``retention_header_gate`` is judged there.
+The retention deck runs two operating points and a DC butterfly sweep in one session. ``d_cosim`` can run its Icarus model only once a session, so the second analysis printed "mismatched XSPICE/co-simulator input counts" and ran with a dead sequencer, and signoff rejects the log. The sequencer's XSPICE part is now a subcircuit of its own (``persist_power_sequencer_xspice``), and the retention deck includes a stand-in that holds its four outputs at 0, the value that ``d_cosim`` gives at an operating point. The wake deck keeps the co-simulated sequencer and prints the header gate and VVDD at its starting operating point, so row ``retention_header_gate`` is judged there.
 
 Butterfly sweep through the whole macro
 ---------------------------------------
@@ -85,7 +85,7 @@ Once the core was drawn and simulated from its extracted netlist, the decks' hol
 Clamp fault planted in the schematic of a drawn block
 -----------------------------------------------------
 
-The fault ``clamp_wire`` replaces the clamp by a 1 ohm strap in ``cells/header.sp``. It was caught while the macro simulated the schematic core (99.7 % retention leakage at ff). Once the core was drawn, every bench simulates its extracted netlist, and ``cells/header.sp`` is only the schematic that LVS compares the layout with. In the CI run of the commit "Complete the crossings record, and describe the drawn core and the bench layout in the README" the patched leakage run stopped with "Timestep too small" at its first time point, and signoff did not count a run without a figure as a catch. The fault entry is taken out and the fault is listed in ``signoff/pending`` until it is drawn in ``layout/core.tcl``.
+The fault ``clamp_wire`` replaces the clamp by a 1 ohm strap in ``cells/persist_header.sp``. It was caught while the macro simulated the schematic core (99.7 % retention leakage at ff). Once the core was drawn, every bench simulates its extracted netlist, and ``cells/persist_header.sp`` is only the schematic that LVS compares the layout with. In the CI run of the commit "Complete the crossings record, and describe the drawn core and the bench layout in the README" the patched leakage run stopped with "Timestep too small" at its first time point, and signoff did not count a run without a figure as a catch. The fault entry is taken out and the fault is listed in ``signoff/pending`` until it is drawn in ``layout/core.tcl``.
 
 Clamp fault drawn in the layout, and a leakage bench that needed the schematic's names
 --------------------------------------------------------------------------------------

@@ -18,12 +18,12 @@ First review
    * - 1
      - One row select gated by "read or write" raises WWL in every read, with WBL and WBLB floating high. That is a 6T read on a cell sized for hold and write alone.
      - high
-     - Each row has one gate with ``rd_en`` for RWL and a separate gate with ``wr_en`` for WWL (``row_decoder``).
+     - Each row has one gate with ``rd_en`` for RWL and a separate gate with ``wr_en`` for WWL (``persist_row_decoder``).
      - ``function`` bench, row ``function_wordlines`` at every corner: no WWL above 0.1 V in a read cycle and no unselected word line above 0.1 V.
    * - 2
      - Precharge from one delayed clock tap overlaps the word lines at the rising edge, so the read stack fights the precharge and every write burns crowbar current.
      - medium
-     - Non-overlapping precharge in ``control``: off from an early tap at the rising edge, on from a late tap at the falling edge.
+     - Non-overlapping precharge in ``persist_control``: off from an early tap at the rising edge, on from a late tap at the falling edge.
      - ``function`` bench, row ``function_precharge_order`` at every corner (precharge off before a word line reaches 10 %, word line off and latch closed before precharge on), and ``read_access`` at ss.
    * - 3
      - The read latch opens while RBL is still precharged, so Q dips at the start of a read, and a first-crossing access measure times the dip.
@@ -48,7 +48,7 @@ First review
    * - 7
      - With staggered sleep entry, a host that stops the clock once READY falls leaves the array at full supply.
      - medium
-     - All four sequencer outputs fall together at the first falling edge with SLEEP = 1 (``rtl/power_sequencer.sv``).
+     - All four sequencer outputs fall together at the first falling edge with SLEEP = 1 (``rtl/persist_power_sequencer.sv``).
      - ``wake`` stops the clock right after the entry edge, and ``tests/sequencer_tb.sv`` checks all four outputs on that one edge and stops the clock both in sleep and before the entry edge.
    * - 8
      - At ss and sf, 0 C, the default gmin of 1e-12 S carries more current than the array leaks, and the retention level comes out about 0.1 V low.

@@ -1,11 +1,11 @@
 # Power sequencer on sky130hd
-export DESIGN_NAME = power_sequencer
-export DESIGN_NICKNAME = power_sequencer
+export DESIGN_NAME = persist_power_sequencer
+export DESIGN_NICKNAME = persist_power_sequencer
 export PLATFORM = sky130hd
 
 export DESIGN_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
-export VERILOG_FILES = $(DESIGN_DIR)/power_sequencer.sv
-export SDC_FILE = $(DESIGN_DIR)/power_sequencer.sdc
+export VERILOG_FILES = $(DESIGN_DIR)/persist_power_sequencer.sv
+export SDC_FILE = $(DESIGN_DIR)/persist_power_sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Time both Liberty corners that sign-off uses, so repair sees slow setup and fast hold

@@ -12,7 +12,7 @@ run=$(cd "$run" && pwd)
 # Copy the design into a fresh run folder
 rm -rf "$run/design" "$run/orfs" "$run/sta"
 mkdir -p "$run/design" "$run/orfs" "$run/sta"
-cp "$root/flow/config.mk" "$root/flow/power_sequencer.sdc" "$root/rtl/power_sequencer.sv" "$run/design/"
+cp "$root/flow/config.mk" "$root/flow/persist_power_sequencer.sdc" "$root/rtl/persist_power_sequencer.sv" "$run/design/"
 
 # Run each stage on two threads. The flow's lvs target fails as installed,
 # so it is left out.
@@ -26,8 +26,8 @@ for stage in synth floorplan place cts route finish; do
   fi
 done
 
-results=$run/orfs/results/sky130hd/power_sequencer/base
-logs=$run/orfs/logs/sky130hd/power_sequencer/base
+results=$run/orfs/results/sky130hd/persist_power_sequencer/base
+logs=$run/orfs/logs/sky130hd/persist_power_sequencer/base
 final_odb=$results/6_final.odb
 test -s "$final_odb" || { echo "flow: no $final_odb" >&2; exit 1; }
 
@@ -48,7 +48,7 @@ for corner in slow:ss_100C_1v60:max fast:ff_n40C_1v95:min; do
   if ! FINAL_ODB=$final_odb CORNER_NAME=$name \
       CORNER_LIB=$liberty/sky130_fd_sc_hd__$library.lib \
       CORNER_RCX=$rules/rules.openrcx.sky130A.$rc.calibre \
-      SDC_PATH=$run/design/power_sequencer.sdc SPEF_PATH=$run/sta/$name.spef \
+      SDC_PATH=$run/design/persist_power_sequencer.sdc SPEF_PATH=$run/sta/$name.spef \
       openroad -exit -no_init -threads 2 "$root/flow/corner_sta.tcl" > "$run/sta/$name.log" 2>&1; then
     echo "flow: timing at $name failed, see $run/sta/$name.log" >&2
     tail -n 30 "$run/sta/$name.log" >&2

@@ -43,14 +43,18 @@ proc mcon {x y} {
 
 # Generate one kit device in the scratch cell and return its cell name.
 # The instance stays there, because Magic drops a generated cell whose last use is deleted.
+# The generator names its cell from a hash of the parameters, so the cell is renamed with the
+# macro's prefix to keep it apart from the same device drawn by another block of the chip.
 proc device {type args} {
-    load device_scratch -silent
-    set before [cellname list children device_scratch]
+    load persist_device_scratch -silent
+    set before [cellname list children persist_device_scratch]
+    set name persist_device[llength $before]
     box 0 0 0 0
-    eval magic::gencell sky130::sky130_fd_pr__$type device[llength $before] $args
-    foreach child [cellname list children device_scratch] {
+    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
+    foreach child [cellname list children persist_device_scratch] {
         if {[lsearch -exact $before $child] < 0} {
-            return $child
+            cellname rename $child $name
+            return $name
         }
     }
     error "no cell generated for $type $args"
@@ -83,7 +87,7 @@ set read_gate_down [device nfet_01v8 w 0.55 l 0.15 nf 1 guard 0 topc 0 botc 1 vi
 set pfet_plain [device pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]
 set switch_cell [device pfet_01v8 w 1.0 l 0.15 nf 8 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]
 set clamp_cell [device pfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]
-load bitcell8t -silent
+load persist_bitcell8t -silent
 
 # Bit cell
 # Row origin is the pull-down row. The cell spans y -2.49 to 2.30 around it, and is moved up
@@ -250,10 +254,10 @@ for {set word 0} {$word < $words} {incr word} {
         set x [expr {$bit * $cell_width}]
         if {$word % 2 == 0} {
             box [grid $x] [grid [expr {$word * $cell_height}]] [grid $x] [grid [expr {$word * $cell_height}]]
-            getcell bitcell8t child 0 0
+            getcell persist_bitcell8t child 0 0
         } else {
             box [grid $x] [grid [expr {($word + 1) * $cell_height}]] [grid $x] [grid [expr {($word + 1) * $cell_height}]]
-            getcell bitcell8t v child 0 0
+            getcell persist_bitcell8t v child 0 0
         }
         identify r${word}_c${bit}
     }

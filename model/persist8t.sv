@@ -98,7 +98,7 @@ module persist8t #(
   // Keep the sequencer's own WAKE_CYCLES
   // The model's WAKE_CYCLES is the count it expects and is never passed down, so a sequencer
   // whose own default changed shows up here as a mismatch.
-  power_sequencer sequencer (
+  persist_power_sequencer sequencer (
       .clk   (CLK),
       .rst_n (RST_N),
       .sleep (SLEEP),

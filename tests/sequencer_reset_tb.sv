@@ -27,7 +27,7 @@ module sequencer_reset_tb;
 
   // One sequencer a case
   for (genvar index = 0; index < Cases; index++) begin : cases
-    power_sequencer sequencer (
+    persist_power_sequencer sequencer (
         .clk   (clk[index]),
         .rst_n (rst_n[index]),
         .sleep (sleep[index]),

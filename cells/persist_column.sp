@@ -1,5 +1,5 @@
 * Bit column periphery
-.subckt column rbl wbl wblb d q pre_n wd_en latch_en latch_en_n park out_en vdd vss
+.subckt persist_column rbl wbl wblb d q pre_n wd_en latch_en latch_en_n park out_en vdd vss
 
 * precharge the read bit line
 * 1 um restores RBL from 0 well inside the low phase at ss
@@ -108,4 +108,4 @@ cw_out_n out_n 0 0.6f
 cw_q q 0 1.0f
 cw_write_supply write_supply 0 1.0f
 
-.ends column
+.ends persist_column

@@ -1,7 +1,7 @@
 // Power-mode sequencer
 `timescale 1ns / 1ps
 
-module power_sequencer #(
+module persist_power_sequencer #(
     parameter int WAKE_CYCLES = 2
 ) (
     input  logic clk,

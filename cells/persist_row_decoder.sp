@@ -1,7 +1,7 @@
 * Row decoder
 
 * Predecode gate: NAND2 and line driver
-.subckt row_decoder_predecode first second line vdd vss
+.subckt persist_row_decoder_predecode first second line vdd vss
 * stack of two; 0.84 um keeps the fall near the rise
 xnand_a line_n first stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnand_b stack second vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -10,10 +10,10 @@ xnand_d line_n second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 * driver: 8 row gates and 8 fF of wire, settles well inside the 2 ns setup
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-.ends row_decoder_predecode
+.ends persist_row_decoder_predecode
 
 * RWL gate and driver
-.subckt row_decoder_read enable low high line vdd vss
+.subckt persist_row_decoder_read enable low high line vdd vss
 * stack of three, enable on top because it arrives last; 1 um for the rise budget
 xnand_a line_n enable upper vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnand_b upper low lower vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
@@ -25,10 +25,10 @@ xnand_f line_n high vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * driver: 2.4 um pull-up lifts 16 read-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-.ends row_decoder_read
+.ends persist_row_decoder_read
 
 * WWL gate and driver
-.subckt row_decoder_write enable low high line vdd vss
+.subckt persist_row_decoder_write enable low high line vdd vss
 * stack of three, enable on top because it arrives last; 1 um for the rise budget
 xnand_a line_n enable upper vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnand_b upper low lower vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
@@ -40,9 +40,9 @@ xnand_f line_n high vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * driver: 3.2 um pull-up lifts 32 write-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-.ends row_decoder_write
+.ends persist_row_decoder_write
 
-.subckt row_decoder a0 a1 a2 a3 rd_en wr_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss
+.subckt persist_row_decoder a0 a1 a2 a3 rd_en wr_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss
 
 * address buffers
 * minimum inverters: light load on the 100 ohm pins, each stage drives two NAND2 inputs
@@ -64,50 +64,50 @@ xbuffer3_b_n a3_t a3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xbuffer3_b_p a3_t a3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * predecode a1 a0 and a3 a2
-xpredecode_low0 a0_n a1_n low0 vdd vss row_decoder_predecode
-xpredecode_low1 a0_t a1_n low1 vdd vss row_decoder_predecode
-xpredecode_low2 a0_n a1_t low2 vdd vss row_decoder_predecode
-xpredecode_low3 a0_t a1_t low3 vdd vss row_decoder_predecode
-xpredecode_high0 a2_n a3_n high0 vdd vss row_decoder_predecode
-xpredecode_high1 a2_t a3_n high1 vdd vss row_decoder_predecode
-xpredecode_high2 a2_n a3_t high2 vdd vss row_decoder_predecode
-xpredecode_high3 a2_t a3_t high3 vdd vss row_decoder_predecode
+xpredecode_low0 a0_n a1_n low0 vdd vss persist_row_decoder_predecode
+xpredecode_low1 a0_t a1_n low1 vdd vss persist_row_decoder_predecode
+xpredecode_low2 a0_n a1_t low2 vdd vss persist_row_decoder_predecode
+xpredecode_low3 a0_t a1_t low3 vdd vss persist_row_decoder_predecode
+xpredecode_high0 a2_n a3_n high0 vdd vss persist_row_decoder_predecode
+xpredecode_high1 a2_t a3_n high1 vdd vss persist_row_decoder_predecode
+xpredecode_high2 a2_n a3_t high2 vdd vss persist_row_decoder_predecode
+xpredecode_high3 a2_t a3_t high3 vdd vss persist_row_decoder_predecode
 
 * read word lines
-xread0 rd_en low0 high0 rwl0 vdd vss row_decoder_read
-xread1 rd_en low1 high0 rwl1 vdd vss row_decoder_read
-xread2 rd_en low2 high0 rwl2 vdd vss row_decoder_read
-xread3 rd_en low3 high0 rwl3 vdd vss row_decoder_read
-xread4 rd_en low0 high1 rwl4 vdd vss row_decoder_read
-xread5 rd_en low1 high1 rwl5 vdd vss row_decoder_read
-xread6 rd_en low2 high1 rwl6 vdd vss row_decoder_read
-xread7 rd_en low3 high1 rwl7 vdd vss row_decoder_read
-xread8 rd_en low0 high2 rwl8 vdd vss row_decoder_read
-xread9 rd_en low1 high2 rwl9 vdd vss row_decoder_read
-xread10 rd_en low2 high2 rwl10 vdd vss row_decoder_read
-xread11 rd_en low3 high2 rwl11 vdd vss row_decoder_read
-xread12 rd_en low0 high3 rwl12 vdd vss row_decoder_read
-xread13 rd_en low1 high3 rwl13 vdd vss row_decoder_read
-xread14 rd_en low2 high3 rwl14 vdd vss row_decoder_read
-xread15 rd_en low3 high3 rwl15 vdd vss row_decoder_read
+xread0 rd_en low0 high0 rwl0 vdd vss persist_row_decoder_read
+xread1 rd_en low1 high0 rwl1 vdd vss persist_row_decoder_read
+xread2 rd_en low2 high0 rwl2 vdd vss persist_row_decoder_read
+xread3 rd_en low3 high0 rwl3 vdd vss persist_row_decoder_read
+xread4 rd_en low0 high1 rwl4 vdd vss persist_row_decoder_read
+xread5 rd_en low1 high1 rwl5 vdd vss persist_row_decoder_read
+xread6 rd_en low2 high1 rwl6 vdd vss persist_row_decoder_read
+xread7 rd_en low3 high1 rwl7 vdd vss persist_row_decoder_read
+xread8 rd_en low0 high2 rwl8 vdd vss persist_row_decoder_read
+xread9 rd_en low1 high2 rwl9 vdd vss persist_row_decoder_read
+xread10 rd_en low2 high2 rwl10 vdd vss persist_row_decoder_read
+xread11 rd_en low3 high2 rwl11 vdd vss persist_row_decoder_read
+xread12 rd_en low0 high3 rwl12 vdd vss persist_row_decoder_read
+xread13 rd_en low1 high3 rwl13 vdd vss persist_row_decoder_read
+xread14 rd_en low2 high3 rwl14 vdd vss persist_row_decoder_read
+xread15 rd_en low3 high3 rwl15 vdd vss persist_row_decoder_read
 
 * write word lines
-xwrite0 wr_en low0 high0 wwl0 vdd vss row_decoder_write
-xwrite1 wr_en low1 high0 wwl1 vdd vss row_decoder_write
-xwrite2 wr_en low2 high0 wwl2 vdd vss row_decoder_write
-xwrite3 wr_en low3 high0 wwl3 vdd vss row_decoder_write
-xwrite4 wr_en low0 high1 wwl4 vdd vss row_decoder_write
-xwrite5 wr_en low1 high1 wwl5 vdd vss row_decoder_write
-xwrite6 wr_en low2 high1 wwl6 vdd vss row_decoder_write
-xwrite7 wr_en low3 high1 wwl7 vdd vss row_decoder_write
-xwrite8 wr_en low0 high2 wwl8 vdd vss row_decoder_write
-xwrite9 wr_en low1 high2 wwl9 vdd vss row_decoder_write
-xwrite10 wr_en low2 high2 wwl10 vdd vss row_decoder_write
-xwrite11 wr_en low3 high2 wwl11 vdd vss row_decoder_write
-xwrite12 wr_en low0 high3 wwl12 vdd vss row_decoder_write
-xwrite13 wr_en low1 high3 wwl13 vdd vss row_decoder_write
-xwrite14 wr_en low2 high3 wwl14 vdd vss row_decoder_write
-xwrite15 wr_en low3 high3 wwl15 vdd vss row_decoder_write
+xwrite0 wr_en low0 high0 wwl0 vdd vss persist_row_decoder_write
+xwrite1 wr_en low1 high0 wwl1 vdd vss persist_row_decoder_write
+xwrite2 wr_en low2 high0 wwl2 vdd vss persist_row_decoder_write
+xwrite3 wr_en low3 high0 wwl3 vdd vss persist_row_decoder_write
+xwrite4 wr_en low0 high1 wwl4 vdd vss persist_row_decoder_write
+xwrite5 wr_en low1 high1 wwl5 vdd vss persist_row_decoder_write
+xwrite6 wr_en low2 high1 wwl6 vdd vss persist_row_decoder_write
+xwrite7 wr_en low3 high1 wwl7 vdd vss persist_row_decoder_write
+xwrite8 wr_en low0 high2 wwl8 vdd vss persist_row_decoder_write
+xwrite9 wr_en low1 high2 wwl9 vdd vss persist_row_decoder_write
+xwrite10 wr_en low2 high2 wwl10 vdd vss persist_row_decoder_write
+xwrite11 wr_en low3 high2 wwl11 vdd vss persist_row_decoder_write
+xwrite12 wr_en low0 high3 wwl12 vdd vss persist_row_decoder_write
+xwrite13 wr_en low1 high3 wwl13 vdd vss persist_row_decoder_write
+xwrite14 wr_en low2 high3 wwl14 vdd vss persist_row_decoder_write
+xwrite15 wr_en low3 high3 wwl15 vdd vss persist_row_decoder_write
 
 * wire loads along 16 rows at the drawn 4.79 um cell height, 0.2 fF/um
 cw_low0 low0 0 15.3f
@@ -120,4 +120,4 @@ cw_high2 high2 0 15.3f
 cw_high3 high3 0 15.3f
 cw_rd_en rd_en 0 15.3f
 cw_wr_en wr_en 0 15.3f
-.ends row_decoder
+.ends persist_row_decoder

@@ -1,5 +1,5 @@
 # Power sequencer constraints
-current_design power_sequencer
+current_design persist_power_sequencer
 
 # Define the 50 MHz clock with the host's latency and slew
 create_clock -name clk -period 20.0 [get_ports clk]

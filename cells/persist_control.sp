@@ -1,6 +1,6 @@
 * Array control
 
-.subckt control clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd vss
+.subckt persist_control clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd vss
 
 * clock buffer
 * input stage: 0.6/1.2 um keeps the load on the 100 ohm pin small
@@ -133,4 +133,4 @@ cw_wd_en wd_en 0 11.8f
 cw_latch_en latch_en 0 11.8f
 cw_latch_en_n latch_en_n 0 11.8f
 cw_park park 0 11.8f
-.ends control
+.ends persist_control
