@@ -2,24 +2,23 @@
 
 .subckt persist_control clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd vss
 
-* clock buffer
-* input stage: 0.6/1.2 um keeps the load on the 100 ohm pin small
+* buffer the clock
 xclock_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xclock_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* early tap: drives the phase gates, the precharge gate and the delay line
+
+* drive the early tap
 xclock_early_n clk_early clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclock_early_p clk_early clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
-* row tap
-* Two more stages hold the phase gates back, so precharge is off before a word line starts
+* drive the row tap
+* Two more stages hold the phase gates back, so precharge is off before a word line starts.
 xclock_row_a_n clk_row_b clk_early vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xclock_row_a_p clk_row_b clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* drives the four clock inputs of the phase gates
 xclock_row_b_n clk_row clk_row_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclock_row_b_p clk_row clk_row_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
-* late tap
-* Delay the falling clock by 6 long-channel inverters, so precharge and park wait
+* delay the late tap
+* Six long-channel inverters delay the falling clock, so precharge and park wait
 * until every word line and the read latch are off. L = 0.5 um sets the delay.
 xdelay1_n delay1 clk_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdelay1_p delay1 clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -34,8 +33,7 @@ xdelay5_p delay5 delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as
 xdelay6_n clk_late delay5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdelay6_p clk_late delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* input buffers
-* minimum inverters: light load on the pins, static during the access
+* buffer the inputs
 xbuffer_ce_n ce_n ce vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuffer_ce_p ce_n ce vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbuffer_we_a_n we_n we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -47,15 +45,16 @@ xbuffer_ready_p ready_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xbuffer_bl_on_n bl_on_n bl_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuffer_bl_on_p bl_on_n bl_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* cycle select
-* NOR3: static before the rising edge, 1.26 um series pull-ups are ample
+* select a read cycle
+* The series pull-ups of each NOR3 are narrow, because the selects settle before the rising edge.
 xread_select_a read_select ce_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xread_select_b read_select we_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xread_select_c read_select ready_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xread_select_d read_select_upper ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 xread_select_e read_select_lower we_t read_select_upper vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 xread_select_f read_select ce_n read_select_lower vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-* NOR3: static before the rising edge, 1.26 um series pull-ups are ample
+
+* select a write cycle
 xwrite_select_a write_select ce_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwrite_select_b write_select we_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwrite_select_c write_select ready_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -63,71 +62,76 @@ xwrite_select_d write_select_upper ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2
 xwrite_select_e write_select_lower we_n write_select_upper vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 xwrite_select_f write_select ce_n write_select_lower vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 
-* phase gates
-* NAND2, clock on top: 2 um stack drives the enable drivers fast
+* gate the read phase
 xread_phase_n_a read_phase_n clk_row read_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xread_phase_n_b read_phase_n_stack read_select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xread_phase_n_c read_phase_n clk_row vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xread_phase_n_d read_phase_n read_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* NAND2, clock on top: 2 um stack drives the enable drivers fast
+
+* gate the write phase
 xwrite_phase_n_a write_phase_n clk_row write_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xwrite_phase_n_b write_phase_n_stack write_select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xwrite_phase_n_c write_phase_n clk_row vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwrite_phase_n_d write_phase_n write_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* phase enables
-* rd_en, wr_en: 5 um pull-up for 16 row gates and 8 fF in the 0.4 ns budget
+* drive the phase enables
+* The 5 um pull-ups charge 16 row gates and 8 fF in the 0.4 ns budget.
 xdrive_rd_en_n rd_en read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xdrive_rd_en_p rd_en read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
 xdrive_wr_en_n wr_en write_phase_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xdrive_wr_en_p wr_en write_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
-* wd_en: 16 columns' gates and 11.8 fF of wire
+
+* drive wd_en
 xdrive_wd_en_n wd_en write_phase_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_wd_en_p wd_en write_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* read latch enables
-* latch_en: 16 columns' gates and 11.8 fF of wire
+* drive latch_en
 xdrive_latch_en_n latch_en read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_latch_en_p latch_en read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* complement: minimum inverter, then a driver sized as latch_en
+
+* drive latch_en_n
 xread_phase_n read_phase read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xread_phase_p read_phase read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdrive_latch_en_n_n latch_en_n read_phase vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_latch_en_n_p latch_en_n read_phase vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* precharge
+* time the precharge
 * Open precharge only while bl_on = 1 and both clock taps are low. The early tap
 * ends it at the rising edge and the late tap holds it off past the falling edge.
-* NOR3: 2 um pull-downs for a fast pre_n rise, series pull-ups set the slow fall
+* The NOR3's 2 um pull-downs give a fast pre_n rise and its series pull-ups the slow fall.
 xprecharge_a precharge clk_early vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xprecharge_b precharge clk_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xprecharge_c precharge bl_on_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xprecharge_d precharge_upper bl_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xprecharge_e precharge_lower clk_early precharge_upper vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xprecharge_f precharge clk_late precharge_lower vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-* driver: 10 um pull-up for 48 precharge gates, off before any word line reaches 10 %
+
+* drive pre_n
+* The 10 um pull-up turns 48 precharge gates off before any word line reaches 10 %.
 xdrive_pre_n_n pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xdrive_pre_n_p pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58
 
-* park
+* latch park in sleep
 * Set park once bl_on = 0 and the late tap is low, and hold it through the clocks of
 * sleep with a feedback latch, so the bit lines are not released on every high phase.
 * A write's word line is still falling at the edge, which is why the late tap gates the set.
-* AOI21: park_state = not (bl_on or (clk_late and park_hold)), minimum sizes
+* The AOI21 gives park_state = not (bl_on or (clk_late and park_hold)).
 xpark_a park_state bl_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpark_b park_state clk_late park_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpark_c park_stack park_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpark_d park_upper clk_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpark_e park_upper park_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpark_f park_state bl_on park_upper vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* feedback and driver input: minimum inverter
+
+* feed park_state back
 xpark_hold_n park_hold park_state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpark_hold_p park_hold park_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* driver: 16 columns' park gates and 11.8 fF of wire
+
+* drive park
 xdrive_park_n park park_hold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_park_p park park_hold vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
-* wire loads to 16 columns at the drawn 3.70 um cell pitch, 0.2 fF/um
+* estimate wire loads to 16 columns at the drawn 3.70 um cell pitch, 0.2 fF/um
 cw_pre_n pre_n 0 11.8f
 cw_wd_en wd_en 0 11.8f
 cw_latch_en latch_en 0 11.8f

@@ -2,50 +2,60 @@
 
 * Predecode gate: NAND2 and line driver
 .subckt persist_row_decoder_predecode first second line vdd vss
-* stack of two; 0.84 um keeps the fall near the rise
+* decode two address bits
 xnand_a line_n first stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnand_b stack second vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnand_c line_n first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnand_d line_n second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* driver: 8 row gates and 8 fF of wire, settles well inside the 2 ns setup
+
+* drive the predecode line
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 .ends persist_row_decoder_predecode
 
 * RWL gate and driver
 .subckt persist_row_decoder_read enable low high line vdd vss
-* stack of three, enable on top because it arrives last; 1 um for the rise budget
+* pull the line's inverse down
+* Enable goes on top of the stack because it arrives last.
 xnand_a line_n enable upper vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnand_b upper low lower vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnand_c lower high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-* pull-ups only turn the line off; 0.5 um keeps the enable load down
+
+* release the line
+* The pull-ups only turn the line off, so 0.5 um keeps the load on enable down.
 xnand_d line_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_e line_n low vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_f line_n high vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* driver: 2.4 um pull-up lifts 16 read-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss
+
+* drive RWL
+* The 2.4 um pull-up lifts 16 read-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss.
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 .ends persist_row_decoder_read
 
 * WWL gate and driver
 .subckt persist_row_decoder_write enable low high line vdd vss
-* stack of three, enable on top because it arrives last; 1 um for the rise budget
+* pull the line's inverse down
+* Enable goes on top of the stack because it arrives last.
 xnand_a line_n enable upper vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnand_b upper low lower vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnand_c lower high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-* pull-ups only turn the line off; 0.5 um keeps the enable load down
+
+* release the line
+* The pull-ups only turn the line off, so 0.5 um keeps the load on enable down.
 xnand_d line_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_e line_n low vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand_f line_n high vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* driver: 3.2 um pull-up lifts 32 write-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss
+
+* drive WWL
+* The 3.2 um pull-up lifts 32 write-access gates and the word line's wire (11.8 fF at the drawn pitch) to 90 % inside 0.8 ns at ss.
 xdrive_n line line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xdrive_p line line_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .ends persist_row_decoder_write
 
 .subckt persist_row_decoder a0 a1 a2 a3 rd_en wr_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss
 
-* address buffers
-* minimum inverters: light load on the 100 ohm pins, each stage drives two NAND2 inputs
+* buffer the address
 xbuffer0_a_n a0_n a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuffer0_a_p a0_n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbuffer0_b_n a0_t a0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -73,7 +83,7 @@ xpredecode_high1 a2_t a3_n high1 vdd vss persist_row_decoder_predecode
 xpredecode_high2 a2_n a3_t high2 vdd vss persist_row_decoder_predecode
 xpredecode_high3 a2_t a3_t high3 vdd vss persist_row_decoder_predecode
 
-* read word lines
+* decode the read word lines
 xread0 rd_en low0 high0 rwl0 vdd vss persist_row_decoder_read
 xread1 rd_en low1 high0 rwl1 vdd vss persist_row_decoder_read
 xread2 rd_en low2 high0 rwl2 vdd vss persist_row_decoder_read
@@ -91,7 +101,7 @@ xread13 rd_en low1 high3 rwl13 vdd vss persist_row_decoder_read
 xread14 rd_en low2 high3 rwl14 vdd vss persist_row_decoder_read
 xread15 rd_en low3 high3 rwl15 vdd vss persist_row_decoder_read
 
-* write word lines
+* decode the write word lines
 xwrite0 wr_en low0 high0 wwl0 vdd vss persist_row_decoder_write
 xwrite1 wr_en low1 high0 wwl1 vdd vss persist_row_decoder_write
 xwrite2 wr_en low2 high0 wwl2 vdd vss persist_row_decoder_write
@@ -109,7 +119,7 @@ xwrite13 wr_en low1 high3 wwl13 vdd vss persist_row_decoder_write
 xwrite14 wr_en low2 high3 wwl14 vdd vss persist_row_decoder_write
 xwrite15 wr_en low3 high3 wwl15 vdd vss persist_row_decoder_write
 
-* wire loads along 16 rows at the drawn 4.79 um cell height, 0.2 fF/um
+* estimate wire loads along 16 rows at the drawn 4.79 um cell height, 0.2 fF/um
 cw_low0 low0 0 15.3f
 cw_low1 low1 0 15.3f
 cw_low2 low2 0 15.3f
