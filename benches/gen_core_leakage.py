@@ -22,14 +22,15 @@ def main(path):
         for line in ("wbl", "wblb", "rbl"):
             lines.append(f"r{line}{bit} bl_drive {line}{bit} 100")
 
-    # A 1 S pull to ground at time 0 alone holds each cell's low node through the
-    # operating point, and lets go at the first time step.
+    # Hold each cell's low node with 1 S through the operating point and keep 1e-18 S after the
+    # first time step, as the macro benches do. A node that a faulty layout no longer names then
+    # still has a path to ground, so the deck gives a figure instead of a singular matrix.
     lines += ["", "* checkerboard: hold every low node during the operating point"]
     for word in range(WORDS):
         for bit in range(BITS):
             low = "qb" if (CHECKERBOARD[word] >> bit) & 1 else "q"
             node = f"xcore.xr{word}.xc{bit}.{low}"
-            lines.append(f"bhold_{word}_{bit} {node} 0 i=v({node})*(time > 0 ? 0 : 1)")
+            lines.append(f"bhold_{word}_{bit} {node} 0 i=v({node})*(time > 0 ? 1e-18 : 1)")
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -9,13 +9,16 @@ PERIOD_NS = 20.0
 SETUP_NS = 2.5
 EDGE_NS = 0.1
 WAKE_IDLE_CYCLES = 5
+# sleep after entry from standby in the leakage bench
+SETTLE_NS = 100e6
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
 INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
 
 
 class Cycle:
-    def __init__(self, ce=0, we=0, address=0, data=0, sleep=0, rst_n=1, clock=True, high_ns=None):
+    def __init__(self, ce=0, we=0, address=0, data=0, sleep=0, rst_n=1, clock=True, high_ns=None,
+                 length_ns=PERIOD_NS):
         self.ce = ce
         self.we = we
         self.address = address
@@ -24,6 +27,7 @@ class Cycle:
         self.rst_n = rst_n
         self.clock = clock
         self.high_ns = high_ns if high_ns is not None else PERIOD_NS / 2
+        self.length_ns = length_ns
 
 
 def write(address, data, **extra):
@@ -68,7 +72,7 @@ class Waves:
                 self.points["clk"] += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
                 time = fall
             else:
-                time += PERIOD_NS
+                time += cycle.length_ns
             previous = levels
         self.points.setdefault("clk", [(0.0, 0)])
         self.stop_ns = time
@@ -199,10 +203,19 @@ def leakage_inputs():
     retention_end = 200.0
     window = 20.0
     cycles = stopped(retention_end, sleep=1, rst_n=0) + wake_up() + [Cycle()] + stopped(600.0)
-    stop = Waves(cycles).stop_ns
+    standby_end = Waves(cycles).stop_ns
+    # enter sleep from standby and stop the clock, so VVDD falls to its level on the array's own
+    # leakage; at the cold corners that takes milliseconds
+    cycles += [Cycle(sleep=1)]
+    entry = Waves(cycles).stop_ns
+    cycles += [Cycle(sleep=1, clock=False, length_ns=SETTLE_NS)]
+    # A time point every nanosecond up to the entry, from a source that drives nothing, keeps the
+    # steps of the clocked phases while the long sleep after them takes steps of up to 1 ms.
+    grid = " ".join(f"{time}n 0" for time in range(int(entry) + 1))
     # currents are averaged over the last 20 ns of retention and of standby
     return stimulus(cycles, retention_from_ns=retention_end - window, retention_end_ns=retention_end,
-                    standby_from_ns=stop - window)
+                    standby_from_ns=standby_end - window, standby_end_ns=standby_end,
+                    entry_ns=entry) + ["", "* time grid", f"vgrid grid 0 pwl({grid})", "rgrid grid 0 1"]
 
 
 # word 0 holds 0, so its read leaves RBL to the keeper; every other word holds 1, so each

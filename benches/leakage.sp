@@ -1,10 +1,10 @@
-persist8t leakage: array current in retention and in standby
+persist8t leakage: array and macro current in retention and in standby
 .include $ROOT/benches/macro.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/leakage_inputs.sp
 .include $ROOT/build/benches/states_checkerboard.sp
 .include $ROOT/build/benches/cell_nodes.sp
-.save i(vvdda) i(vvssa) v(ready) v(xdut.xcore.vvdd)
+.save i(vvdd) i(vvdda) i(vvssa) v(ready) v(xdut.xcore.vvdd)
 
 * At the cold corners the array leaks a few picoamperes, so gmin must stay far below 1e-12 S.
 .option gmin=1e-16
@@ -14,13 +14,15 @@ persist8t leakage: array current in retention and in standby
 * here those are the sequencer's digital model and its bridges, so the bench keeps 7:
 * in signoff sim runs at ff the ratio moved from 5.27709 % to 5.27705 %, with fewer time points.
 set xtrtol=7
-tran 100p {$stop_ns}n 0 1n
+* The last phase sleeps for 100 ms with the clock stopped, so the largest step is 1 ms. The inputs'
+* time grid gives the phases before it a point every nanosecond, as a 1 ns largest step did.
+tran 100p {$stop_ns}n 0 1m
 
 * array current over the last 20 ns of retention and of standby
 meas tran ret_vdda avg i(vvdda) from={$retention_from_ns}n to={$retention_end_ns}n
 meas tran ret_vssa avg i(vvssa) from={$retention_from_ns}n to={$retention_end_ns}n
-meas tran sb_vdda avg i(vvdda) from={$standby_from_ns}n to={$stop_ns}n
-meas tran sb_vssa avg i(vvssa) from={$standby_from_ns}n to={$stop_ns}n
+meas tran sb_vdda avg i(vvdda) from={$standby_from_ns}n to={$standby_end_ns}n
+meas tran sb_vssa avg i(vvssa) from={$standby_from_ns}n to={$standby_end_ns}n
 let retention = max(abs(ret_vdda), abs(ret_vssa))
 let standby = max(abs(sb_vdda), abs(sb_vssa))
 let ratio = 100 * retention / standby
@@ -29,6 +31,27 @@ let standby_na = standby * 1e9
 echo "retention_na = $&retention_na"
 echo "standby_na = $&standby_na"
 echo "ratio_pct = $&ratio"
+
+* macro current, VDD and VDDA together, over the same windows
+meas tran ret_vdd avg i(vvdd) from={$retention_from_ns}n to={$retention_end_ns}n
+meas tran sb_vdd avg i(vvdd) from={$standby_from_ns}n to={$standby_end_ns}n
+let periphery_sleep_na = -ret_vdd * 1e9
+let periphery_standby_na = -sb_vdd * 1e9
+let macro_sleep_na = -(ret_vdd + ret_vdda) * 1e9
+let macro_standby_na = -(sb_vdd + sb_vdda) * 1e9
+let macro_ratio = 100 * macro_sleep_na / macro_standby_na
+echo "periphery_sleep_na = $&periphery_sleep_na"
+echo "periphery_standby_na = $&periphery_standby_na"
+echo "macro_sleep_na = $&macro_sleep_na"
+echo "macro_standby_na = $&macro_standby_na"
+echo "macro_ratio_pct = $&macro_ratio"
+
+* time from sleep entry in standby until VVDD is within 10 mV of its level at the retention point
+let vret_window = v(xdut.xcore.vvdd)[0]
+let settle_level = vret_window + 0.01
+meas tran vvdd_settled when v(xdut.xcore.vvdd)=$&settle_level fall=1 td={$entry_ns}n
+let settle_us = (vvdd_settled - {$entry_ns} * 1e-9) * 1e6
+echo "settle_us = $&settle_us"
 
 * the cell states at the end of retention are counted by the post script from this file,
 * which holds only the saved nodes that the netlist has

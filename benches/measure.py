@@ -25,6 +25,9 @@ LAST_READ_MINIMUM = 15 * NS
 # Word line level that counts as a fault on a line that must stay off
 WORDLINE_FAULT_LEVEL = 0.1
 
+# A word line still falling at the entry edge is given this long before the sleep check
+WORDLINE_FALL = 1e-9
+
 # Rises this small on a transfer curve are simulator noise, not a fold in the curve
 CURVE_NOISE = 1e-4
 
@@ -443,6 +446,89 @@ def wake_figures(table, vdd, preload=None):
         delay = (settled - wake) / NS
         slowest = delay if slowest is None else max(slowest, delay)
     yield "first_read_ns", slowest
+
+
+def sleep_windows(table, vdd):
+    """From each entry edge (READY falling, and the start) to the next READY rise, as (start, stop)."""
+    times, directions = table.crossings("ready", vdd / 2)
+    rises, falls = times[directions > 0], times[directions < 0]
+    starts = [table.time[0]] if table.value("ready", table.time[0]) < vdd / 2 else []
+    starts += [fall + WORDLINE_FALL for fall in falls]
+    windows = []
+    for start in starts:
+        after = rises[rises > start]
+        windows.append((start, after[0] if after.size else table.time[-1]))
+    return windows
+
+
+def sleep_wordline_peak(table, vdd):
+    """Highest word line from each entry edge, VDDP's fall and rise included, until READY rises."""
+    table.require(word_lines())
+    windows = sleep_windows(table, vdd)
+    if not windows:
+        raise MeasureError(f"{table.path}: READY never marks a sleep")
+    return max(table.peak(name, start, stop) for name in word_lines() for start, stop in windows)
+
+
+def wake_inrush(table, vdd):
+    """Peak VDD plus VDDA current from each wake request to READY, in amperes."""
+    table.require(["i(vvdd)", "i(vvdda)"])
+    drawn = -(table.column("i(vvdd)") + table.column("i(vvdda)"))
+    times, directions = table.crossings("sleep", vdd / 2)
+    ready, ready_directions = table.crossings("ready", vdd / 2)
+    rises = ready[ready_directions > 0]
+    peaks = []
+    for wake in times[directions < 0]:
+        after = rises[rises > wake]
+        stop = after[0] if after.size else table.time[-1]
+        inside = (table.time >= wake) & (table.time <= stop)
+        peaks.append(drawn[inside].max())
+    if not peaks:
+        raise MeasureError(f"{table.path}: sleep never falls through {vdd / 2:.3g} V")
+    return max(peaks)
+
+
+def release_timing(table, vdd):
+    """Slowest release after the switch closes on wake, and the least time left before READY, in ns."""
+    table.require(["bl_on", "release", "ready"])
+    on, on_directions = table.crossings("bl_on", vdd / 2)
+    released, released_directions = table.crossings("release", vdd / 2)
+    ready, ready_directions = table.crossings("ready", vdd / 2)
+    delays, spares = [], []
+    for start in on[on_directions > 0]:
+        after = released[(released_directions > 0) & (released > start)]
+        if not after.size:
+            raise MeasureError(f"{table.path}: release never rises after bl_on at {start / NS:.3f} ns")
+        delays.append(after[0] - start)
+        rise = ready[(ready_directions > 0) & (ready > start)]
+        if rise.size:
+            spares.append(rise[0] - after[0])
+    if not delays or not spares:
+        raise MeasureError(f"{table.path}: no wake with bl_on, release and READY rising")
+    return max(delays) / NS, min(spares) / NS
+
+
+def wake_supply_figures(table, vdd):
+    """Word lines in sleep, wake inrush and the release delay of the wake bench."""
+    yield "sleep_wordline_mv", sleep_wordline_peak(table, vdd) * 1000
+    inrush = wake_inrush(table, vdd)
+    yield "inrush_ma", inrush * 1000
+    # droop through 1 ohm of supply resistance, without decoupling
+    yield "inrush_droop_mv", inrush * 1.0 * 1000
+    delay, spare = release_timing(table, vdd)
+    yield "release_delay_ns", delay
+    yield "release_to_ready_ns", spare
+
+
+def periphery_droop(table, vdd):
+    """Largest drop of VDDP below VDD once READY is up, in percent of VDD."""
+    table.require(["vddp", "ready"])
+    times, directions = table.crossings("ready", vdd / 2)
+    rises = times[directions > 0]
+    if not rises.size:
+        raise MeasureError(f"{table.path}: READY never rises")
+    inside = table.time >= rises[0]
+    return 100 * (vdd - table.column("vddp")[inside].min()) / vdd
 
 
 def read_access_figures(table, vdd, cases=CASES):

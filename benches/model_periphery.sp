@@ -13,10 +13,10 @@ rclock clk_src clk 100
 vce ce 0 {vdd}
 vwe we 0 0
 vready ready 0 {vdd}
-vbl_on bl_on 0 {vdd}
+vrelease_n release_n 0 0
 vout_en out_en 0 {vdd}
 vaddress address 0 0
-xctl clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd 0 persist_control
+xctl clk ce we ready release_n pre_n rd_en wr_en wd_en latch_en latch_en_n vdd 0 persist_control
 xdec address address address address rd_en wr_en
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 persist_row_decoder
@@ -40,7 +40,7 @@ xrow14 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
 xrow15 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
 
 * attach column 0, the extracted core's share of RBL0, the cell that holds 1 and the output pin load
-xcol rbl0 wbl0 wblb0 data q0 pre_n wd_en latch_en latch_en_n park out_en vdd 0 persist_column
+xcol rbl0 wbl0 wblb0 data q0 pre_n wd_en latch_en latch_en_n release_n out_en vdd 0 persist_column
 vdata data 0 0
 cw_rbl0 rbl0 0 {rbl_core_ff * 1f}
 xcell wwl0 rwl0 wbl0 wblb0 rbl0 vdd 0 vdd persist_bitcell8t

@@ -8,3 +8,4 @@ with measure.reported_failures("post_wake"):
     vdd = measure.supply()
     table = measure.open_table("wake.dat")
     measure.print_figures(measure.wake_figures(table, vdd, dict(enumerate(gen_decks.CHECKERBOARD))))
+    measure.print_figures(measure.wake_supply_figures(table, vdd))

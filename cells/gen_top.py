@@ -31,19 +31,29 @@ def main(path):
         "xout_en out_en_raw vss vss vdd vdd out_en sky130_fd_sc_hd__buf_2",
         "xready ready_raw vss vss vdd vdd ready sky130_fd_sc_hd__buf_2",
         "",
-        "* control and decoder",
-        "xctl clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd vss persist_control",
-        f"xdec {bus('a', 4)} rd_en wr_en {bus('rwl', WORDS)} {bus('wwl', WORDS)} vdd vss persist_row_decoder",
+        "* periphery switch and always-on cells",
+        "xswitch bl_on release switch_off vddp vdd vss persist_periphery_switch",
+        "xalways bl_on out_en switch_off vddp release clamp park release_n isolate vdd vss persist_always_on",
+    ]
+    for word in range(WORDS):
+        lines.append(f"xclamp{word} rwl{word} wwl{word} clamp vss persist_wordline_clamp")
+    for bit in range(BITS):
+        lines.append(f"xpark{bit} rbl{bit} wbl{bit} wblb{bit} q{bit} park isolate vss persist_bitline_park")
+    lines += [
+        "",
+        "* control and decoder on VDDP",
+        "xctl clk ce we ready release_n pre_n rd_en wr_en wd_en latch_en latch_en_n vddp vss persist_control",
+        f"xdec {bus('a', 4)} rd_en wr_en {bus('rwl', WORDS)} {bus('wwl', WORDS)} vddp vss persist_row_decoder",
         "",
         "* array",
         f"xcore {bus('wwl', WORDS)} {bus('rwl', WORDS)} {bus('wbl', BITS)} {bus('wblb', BITS)} "
         f"{bus('rbl', BITS)} hdr_gate vdda vssa persist8t_core",
         "",
-        "* columns",
+        "* columns on VDDP",
     ]
     for bit in range(BITS):
         lines.append(f"xcol{bit} rbl{bit} wbl{bit} wblb{bit} d{bit} q{bit} pre_n wd_en latch_en "
-                     "latch_en_n park out_en vdd vss persist_column")
+                     "latch_en_n release_n out_en vddp vss persist_column")
     lines += [
         "",
         "* sequencer net wires, 60 um each",

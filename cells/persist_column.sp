@@ -1,5 +1,5 @@
 * Bit column periphery
-.subckt persist_column rbl wbl wblb d q pre_n wd_en latch_en latch_en_n park out_en vdd vss
+.subckt persist_column rbl wbl wblb d q pre_n wd_en latch_en latch_en_n release_n out_en vdd vss
 
 * precharge RBL
 * 1 um restores RBL from 0 well inside the low phase at ss.
@@ -48,8 +48,10 @@ xprecharge_wblb wblb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 a
 xdata_up d_n d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdata_down d_n d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* supply the cross-coupled pair unless parked
-xwrite_supply write_supply park vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* supply the cross-coupled pair once released
+* release_n comes from the always-on domain, so the pair stays off while the lines are parked.
+* 2 um so the series device costs the pair little
+xwrite_supply write_supply release_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * hold the undriven write bit line high
 * 1 um holds the line against the cell's low side during a write.
@@ -64,12 +66,6 @@ xwrite_wbl_data wbl_stack d_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 * pull WBLB low to write a 1
 xwrite_wblb_enable wblb wd_en wblb_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xwrite_wblb_data wblb_stack d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-
-* park the bit lines at 0 in sleep
-* The RBL device stays at minimum width, because its leakage counts against the RBL margin at ff.
-xpark_rbl rbl park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpark_wbl wbl park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpark_wblb wblb park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimate wire loads at 0.2 fF/um
 cw_rbl rbl 0 2.0f

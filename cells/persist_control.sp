@@ -1,6 +1,6 @@
 * Array control
 
-.subckt persist_control clk ce we ready bl_on pre_n rd_en wr_en wd_en latch_en latch_en_n park vdd vss
+.subckt persist_control clk ce we ready release_n pre_n rd_en wr_en wd_en latch_en latch_en_n vdd vss
 
 * buffer the clock
 xclock_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -17,8 +17,8 @@ xclock_row_a_p clk_row_b clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 
 xclock_row_b_n clk_row clk_row_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclock_row_b_p clk_row clk_row_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
-* delay the late tap
-* Six long-channel inverters delay the falling clock, so precharge and park wait
+* late tap
+* Delay the falling clock by 6 long-channel inverters, so precharge waits
 * until every word line and the read latch are off. L = 0.5 um sets the delay.
 xdelay1_n delay1 clk_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdelay1_p delay1 clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -42,8 +42,6 @@ xbuffer_we_b_n we_t we_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 xbuffer_we_b_p we_t we_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbuffer_ready_n ready_n ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbuffer_ready_p ready_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbuffer_bl_on_n bl_on_n bl_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbuffer_bl_on_p bl_on_n bl_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * select a read cycle
 * The series pull-ups of each NOR3 are narrow, because the selects settle before the rising edge.
@@ -95,14 +93,16 @@ xread_phase_p read_phase read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0
 xdrive_latch_en_n_n latch_en_n read_phase vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_latch_en_n_p latch_en_n read_phase vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* time the precharge
-* Open precharge only while bl_on = 1 and both clock taps are low. The early tap
+* precharge
+* Open precharge only while release_n = 0 and both clock taps are low. The early tap
 * ends it at the rising edge and the late tap holds it off past the falling edge.
-* The NOR3's 2 um pull-downs give a fast pre_n rise and its series pull-ups the slow fall.
+* release_n comes from the always-on domain at VDD, so while it is high its pull-down holds
+* precharge low and pre_n follows VDDP, whatever VDDP does.
+* NOR3: 2 um pull-downs for a fast pre_n rise, series pull-ups set the slow fall
 xprecharge_a precharge clk_early vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xprecharge_b precharge clk_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xprecharge_c precharge bl_on_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xprecharge_d precharge_upper bl_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xprecharge_c precharge release_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xprecharge_d precharge_upper release_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xprecharge_e precharge_lower clk_early precharge_upper vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xprecharge_f precharge clk_late precharge_lower vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
@@ -111,30 +111,9 @@ xprecharge_f precharge clk_late precharge_lower vdd sky130_fd_pr__pfet_01v8 w=3 
 xdrive_pre_n_n pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xdrive_pre_n_p pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58
 
-* latch park in sleep
-* Set park once bl_on = 0 and the late tap is low, and hold it through the clocks of
-* sleep with a feedback latch, so the bit lines are not released on every high phase.
-* A write's word line is still falling at the edge, which is why the late tap gates the set.
-* The AOI21 gives park_state = not (bl_on or (clk_late and park_hold)).
-xpark_a park_state bl_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpark_b park_state clk_late park_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpark_c park_stack park_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpark_d park_upper clk_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpark_e park_upper park_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpark_f park_state bl_on park_upper vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* feed park_state back
-xpark_hold_n park_hold park_state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpark_hold_p park_hold park_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* drive park
-xdrive_park_n park park_hold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdrive_park_p park park_hold vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-
 * estimate wire loads to 16 columns at the drawn 3.70 um cell pitch, 0.2 fF/um
 cw_pre_n pre_n 0 11.8f
 cw_wd_en wd_en 0 11.8f
 cw_latch_en latch_en 0 11.8f
 cw_latch_en_n latch_en_n 0 11.8f
-cw_park park 0 11.8f
 .ends persist_control
