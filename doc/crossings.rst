@@ -31,6 +31,11 @@ Crossings
      - 1.62 V
      - 0 C
      - ``--corner fs --at temp=0``
+   * - Fast and cold at high supply
+     - ff
+     - 1.98 V
+     - 0 C
+     - ``--corner ff --at temp=0``
    * - Slow and cold
      - ss
      - 1.62 V
@@ -153,6 +158,18 @@ Every command is run from the project's root after ``make``. A bench run outside
      - ``access_ns`` = 1.249 ns (schematic periphery, extracted core)
      - at most 5 ns
      - met
+   * - ``function``
+     - Fast and hot at low supply
+     - ``signoff sim signoff/persist8t.toml function --corner ff --at vdd=1.62 --out build/signoff/cross_function_ff_1v62``
+     - ``order_margin_ns`` = 0.1210 ns, ``bit_errors`` = 0, ``wordline_faults`` = 0 (schematic periphery, extracted core)
+     - order margin at least 0 ns, no bit error, no word line fault
+     - met
+   * - ``function``
+     - Fast and cold at high supply
+     - ``signoff sim signoff/persist8t.toml function --corner ff --at temp=0 --out build/signoff/cross_function_ff_0c``
+     - ``order_margin_ns`` = 0.07826 ns, ``bit_errors`` = 0, ``wordline_faults`` = 0 (schematic periphery, extracted core)
+     - order margin at least 0 ns, no bit error, no word line fault
+     - met
    * - ``read_access``
      - Wire loads 0.8 at ss
      - ``signoff sim signoff/persist8t.toml read_access --corner ss --out build/signoff/cross_wires08_read_access_ss``
@@ -172,6 +189,10 @@ Every command is run from the project's root after ``make``. A bench run outside
      - at most 5 ns
      - met
 
-No block stopped working or missed a row at any crossing. The closest figure is the retention leakage at sf and 70 C, 31.2 % against the 40 % limit, where the standby leakage of the array falls to 7.1 nA while the retention leakage stays at 2.2 nA.
+The control block and the row decoder set the precharge order of the function bench (row ``function_precharge_order``), so their shortest bench is ``function``, which was run at the two fast crossings. The order margin was 78 ps at ff, 1.98 V, 0 C, below the 80 ps of the ff corner in the CI run named in the datasheet's figure table, and 121 ps at ff, 1.62 V, 70 C. Each run took about 22 minutes. The two function runs were made at the commit "Keep only the cell comments that explain a hazard or an unusual size". The other runs of the table were recorded with the commits "Record the crossing runs of each block's shortest bench at the specification's supply and temperature ranges" and "Complete the crossings record, and describe the drawn core and the bench layout in the README".
+
+Every block kept working and met its rows at the crossings. The retention leakage at sf and 70 C came closest to its limit, 31.2 % against 40 %, because the standby leakage of the array falls to 7.1 nA there while the retention leakage stays at 2.2 nA.
+
+The first runs of both ``function`` crossings were ended by the operating system's out-of-memory killer after about 16 minutes, while other simulations filled the machine's memory (ngspice exit code -9). Second runs, started when the memory was free, gave the figures in the table.
 
 The first two runs of ``rbl_margin`` with the wire loads scaled by 1.2 at ff were ended by the operating system's out-of-memory killer while other simulations filled the machine's memory (ngspice exit code -9). A third run, alone on the machine, gave the figure in the table. RBL stays at VDD there, as without the scaling, because at ff the off precharge device holds it up.

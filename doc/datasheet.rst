@@ -8,7 +8,7 @@ The macro holds no feedback amplifier and no self-biased block, so it has no sta
 Function
 --------
 
-A read or write takes one clock cycle. With CE = 1 at the rising edge of CLK, the macro writes D to word A when WE = 1, or reads word A to Q when WE = 0. The high phase of CLK accesses the array and the low phase precharges the read bit lines. Q holds the last read word until the next read, and is 0 while the macro sleeps or wakes.
+A read or write takes one clock cycle. With CE = 1 at the rising edge of CLK, the macro writes D to word A when WE = 1, or reads word A to Q when WE = 0. The high phase of CLK accesses the array and the low phase precharges the read bit lines.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -39,10 +39,10 @@ A read or write takes one clock cycle. With CE = 1 at the rising edge of CLK, th
      - Write data
    * - Q[15:0]
      - output
-     - Read data, 0 while the macro is isolated
+     - Read data, valid from the read access time after the rising edge of a read until the next read starts. Forced to 0 while the macro is isolated (in sleep and during wake)
    * - SLEEP
      - input
-     - 1 requests retention, 0 requests the active mode, sampled at the falling edge of CLK
+     - 1 requests retention, 0 requests the active mode, sampled at the falling edge of CLK. No read may be issued while SLEEP is 1
    * - RST_N
      - input
      - Asynchronous reset of the power sequencer, active low. Reset gives the retention state
@@ -83,7 +83,7 @@ Timing
 Sleep and wake
 --------------
 
-You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, turns the header off and parks the bit lines, all on that one edge. A write in the cycle that enters sleep is kept. A read must not be issued while SLEEP is 1, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
+You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, turns the header off and parks the bit lines, all on that one edge. A write in the cycle that enters sleep is kept. A read issued while SLEEP is 1 returns 0, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
 
 In sleep, VVDD decays from VDD to the clamp's retention level. The decay takes longer at the cold corners, because there the array leaks least.
 
@@ -106,11 +106,11 @@ Reset (RST_N = 0) puts the sequencer in the retention state. Give RST_N a fallin
 Retention
 ---------
 
-The main figure of the macro is its retention yield, the hold static noise margin (SNM) of the cell at the retention level under mismatch. The retention level is the settled VVDD from a DC operating point of the whole macro asleep. The SNM is one fixed lobe of the butterfly of the cell's two half cells at that level, taken over 30 fixed-seed mismatch samples at every corner. The limit is 60 mV for the mean minus 4 sigma. The sf corner, where the NMOS is fast and the PMOS slow, has the lowest retention level and the lowest margin.
+The main figure of the macro is its retention yield, the hold static noise margin (SNM) of the cell at the retention level under mismatch. The retention level is the settled VVDD from a DC operating point of the whole macro asleep. The SNM is one fixed lobe of the butterfly of the cell's two half cells at that level, taken over 30 fixed-seed mismatch samples at every corner. The limit is 60 mV for the mean minus 4 sigma. In the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text", the fs corner had the lowest retention level, 0.911 V in the run without mismatch (extracted core in the schematic periphery). The sf corner, where the NMOS is fast and the PMOS slow, had the lowest hold margin, 131.7 mV for the mean minus 4 sigma, because its samples spread most (sigma 42.5 mV). In ``signoff sim`` runs of the retention bench without mismatch (``--samples 0``) at the commit "Keep only the cell comments that explain a hazard or an unusual size", the level was 0.9110 V at fs and 1.0087 V at sf. The hold SNM of those runs was lower at fs (299.7 mV) than at sf (335.9 mV), so the spread of the samples, not the nominal cell, makes sf the worst corner (schematic half cells, level from the extracted core).
 
 .. figure:: butterfly_sf.png
 
-   Butterfly of the two half cells at the retention level at sf, the worst corner (schematic half cells, level from the extracted core).
+   Butterfly of the two half cells at the retention level at sf, the corner with the lowest hold margin (schematic half cells, level from the extracted core).
 
 .. figure:: snm_histogram.png
 
@@ -133,7 +133,7 @@ Each row of the specification and of the project is given below with its figure 
 Area
 ----
 
-The drawn core (the 16 x 16 array and its header) measures 63.00 um by 83.54 um, 5,263 um2, from its layout. The bit cell is 3.70 um by 4.79 um.
+The core (the 16 x 16 array and its header) is drawn in Magic from the kit's device generators. The bit cell is drawn once, with its two half cells as mirror images, and is placed 16 x 16 with rows mirrored in pairs that share the VDDA tap and n-well. The header (the 8 um switch as eight 1 um fingers, and the clamp) is placed below the array, and VVDD, VSSA and VDDA run as metal2 spines on the left. The core measures 63.00 um by 83.54 um, 5,263 um2 (signoff's ``persist8t_core.area_um2``, from the layout), and the bit cell 3.70 um by 4.79 um (17.7 um2).
 
 The periphery is not drawn, so the whole macro's area is an estimate. The periphery holds about 940 transistors (16 columns of 32, a row decoder of 320, the control block of 80 and the sequencer's buffers). At the density of the drawn core, 2.56 um2 a transistor, that is about 2,400 um2. The sequencer's cells take 393 um2 in the stock flow's layout. The whole macro is therefore estimated at about 8,100 um2.
 

@@ -26,7 +26,7 @@ The retention deck runs two operating points and a DC butterfly sweep in one ses
 Butterfly sweep through the whole macro
 ---------------------------------------
 
-The butterfly half-cells share the retention deck with the macro, so every point of the DC sweep solves the whole macro again. At gmin of 1e-16 S the picoampere nodes of the sleeping array took about ten Newton iterations a point, and a 2 mV sweep ran for over an hour with the default sparse solver. The sweep now runs at the default gmin (the array state plays no part in the butterfly), in 5 mV steps, and every bench uses the KLU solver, which loaded and solved the macro about three times faster in a trial operating point (28 s against 100 s at tt).
+The butterfly half-cells share the retention deck with the macro, so every point of the DC sweep solves the whole macro again. At gmin of 1e-16 S the picoampere nodes of the sleeping array took about ten Newton iterations a point, and a 2 mV sweep ran for over an hour with the default sparse solver. The sweep was moved to the default gmin (the array state plays no part in the butterfly) and to 5 mV steps, and every bench was moved to the KLU solver, which loaded and solved the macro about three times faster in a trial operating point (28 s against 100 s at tt). The butterfly has since left the macro's deck altogether (section "Butterfly ramp rejected at the slow corner").
 
 RBL margin sweep after the transient
 ------------------------------------
@@ -65,17 +65,15 @@ With an ``.ic`` on the low node of each of the 256 cells, the starting operating
 
 Each low node is now held by a B-source ``i=v(node)*(time > 0 ? 0 : 1)``, a 1 S conductance to ground that exists only at time 0, where the node sits at about 0 V anyway, and that the first time step removes. The operating point then took 2.8 s and the gmin check 2.7 s at ss, with the same level to within the solver's tolerance (1.1965 V against 1.1967 V with ``.ic``, both at gmin of 1e-16 S). The whole retention bench, 155 runs, took 38 CPU minutes on the schematic core (``signoff sim`` of the retention bench, four runs at a time).
 
-A tighter ``reltol`` of 1e-4, tried to bring the retention level below the solver's 1.2 mV voltage tolerance, made gmin stepping and source stepping fail at ss and fell back to a transient operating point that had not finished after 10 minutes. The default is kept, so ``retention_gmin`` carries up to about 2 mV of solver tolerance within its 5 mV limit.
-
 Cold leakage still biased at gmin of 1e-15 S
 --------------------------------------------
 
-At ss the whole sleeping array leaks about 6 pA. With gmin at 1e-15 S the retention level came out at 1.187 V and moved by 9.7 mV when gmin dropped to 1e-16 S, which misses the 5 mV of ``retention_gmin``. At 1e-16 S the level is 1.198 V and moves by at most 1.7 mV down to 1e-17 S, and at 1e-18 S by 0.4 mV more. The retention, wake and leakage decks now set gmin to 1e-16 S and the retention deck checks it against 1e-17 S.
+At ss the whole sleeping array leaks about 6 pA. With gmin at 1e-15 S the retention level came out at 1.187 V and moved by 9.7 mV when gmin dropped to 1e-16 S, which misses the 5 mV of ``retention_gmin``. At 1e-16 S the level is 1.198 V and moves by at most 1.7 mV down to 1e-17 S, and at 1e-18 S by 0.4 mV more. The decks that simulate the sleeping array now set gmin to 1e-16 S, and the retention deck checks it against 1e-17 S (simulation guide, section "Minimum conductance").
 
 Missing keeper invisible at the fast corner
 -------------------------------------------
 
-The keeper fault, one column's keeper left out, was planted to fail ``rbl_margin`` at ff, where the specification sets that row. It gave 902.5 mV against 921.3 mV clean, far above the 100 mV limit. At ff and 70 C the off RBL precharge PMOS and the park device leak more into RBL than the 15 unselected read stacks draw out of it, so RBL stays near VDD for the whole 1 ms read phase with or without a keeper. At sf and 0 C, where the NMOS is fast and the PMOS slow, the same fault gives -104.4 mV (RBL at 0.616 V against a trip point of 0.720 V) and the clean column 899.6 mV. The keeper therefore matters at the cold corners. A project row ``rbl_margin_cold`` holds the same bench at sf to 100 mV, and the keeper fault aims at it.
+The keeper fault, one column's keeper left out, was planted to fail ``rbl_margin`` at ff, where the specification sets that row. In a ``signoff sim`` run of a patched copy at ff, made on the schematic core while the bench still wrote its 16 words, it gave 902.5 mV against 921.3 mV clean, far above the 100 mV limit. At ff and 70 C the off RBL precharge PMOS and the park device leak more into RBL than the 15 unselected read stacks draw out of it, so RBL stays near VDD for the whole 1 ms read phase with or without a keeper. At sf and 0 C, where the NMOS is fast and the PMOS slow, the read stacks win, and RBL of the column without its keeper falls below the sense trip point. In the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text", the fault gave -53.9 mV there and the clean column 899.6 mV. The keeper therefore matters at the cold corners. A project row ``rbl_margin_cold`` holds the same bench at sf to 100 mV, and the keeper fault aims at it.
 
 Cell nodes of the extracted core not found by name
 ---------------------------------------------------
@@ -99,10 +97,10 @@ The five function runs need about 110 CPU minutes of the 8 x 30 core minutes tha
 
 Each attempt below is a plain ``ngspice -b`` run, one thread, of the deck that signoff wrote for the function bench at tt in the CI run of the second commit above (extracted core, schematic periphery).
 
-1. A looser truncation error test. With ``xtrtol`` of 2, 3 and 7 the run took 1159, 1014 and 635 s against 1321 s, but the precharge order margin moved from 0.1209 ns to 0.1197, 0.1186 and 0.1106 ns, more than 1 %. The bench keeps trtol 1.
-2. Device bypass. The margin moved from 0.120944 ns to 0.120923 ns and a run alone took 1142 s against 1300 s, but the CI run with it was no shorter. It is kept.
+1. A looser truncation error test. The runs were shorter, but the precharge order margin moved by more than 1 %, so the bench keeps trtol 1. The simulation guide gives the figures and times (section "Truncation tolerance").
+2. Device bypass. The margin held and the plain run was shorter, but the CI run with it was no shorter. It is kept (simulation guide, section "Device bypass").
 3. More Newton iterations a time point (``itl4`` of 30, and ``itl4`` of 100 with ``itl3`` of 20) over the first 500 ns. Every run took exactly the same 20,123 iterations, 5,315 time points and 1,278 rejected points as the plain deck, so no point is rejected for want of iterations. The rejections come from the truncation error test itself.
 4. Gear integration over the first 500 ns took 26,222 iterations and 505 s against 20,123 iterations and 395 s with the trapezoidal rule.
-5. A largest step of 2 ns or 5 ns instead of 1 ns gave 15,406 and 15,324 time points and 1294 and 1310 s. The steps are set by the clock and data edges, not by the limit.
+5. A largest step of 2 ns or 5 ns instead of 1 ns. The runs were no shorter, because the clock and data edges set the steps, not the limit (simulation guide, section "Largest time step").
 
 The 30-minute aim is therefore not met reliably. With the model, sequencer and flow benches added, the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 35.1 minutes of ``make test``. The aim stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time.

@@ -1,0 +1,239 @@
+Simulation
+==========
+
+Every figure of persist8t comes from a bench that ``signoff`` runs at the corners of its row. A bench is a short ngspice deck in ``benches/``, or a command that runs several decks or a logic tool. Every transistor bench of the macro simulates the schematic periphery around the core extracted from its layout, with the power sequencer co-simulated in Icarus through ``d_cosim``. The write margin and the butterfly of the retention bench are the exceptions, because they simulate the schematic cell alone.
+
+Benches
+-------
+
+Every deck includes the macro fixture ``benches/macro.sp``, which holds the macro, its supplies and the output loads. ``make`` generates the stimuli and the held cell states from cycle lists with ``benches/gen_decks.py`` and writes them to ``build/benches/``. Each deck keeps its measurement in its own ``.control`` block or in a post script built on ``benches/measure.py``.
+
+The decks reach the cells by the extracted core's flat node names (``xdut.xcore.xr0_xc0_q``). Those names exist only in the extracted netlist, so the macro benches do not run with ``--schematic``.
+
+The retention bench is a command (``benches/retention.py``) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state, and counts the cells that have lost their state 10 ns after the release. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
+
+Sequencer testbenches and flow
+------------------------------
+
+``tests/sequencer_tb.sv`` is a self-checking testbench around the timed model with the RTL sequencer inside. It checks the following cases:
+
+- sleep entry on one falling edge, with all four sequencer outputs together;
+- READY on exactly the second falling edge after the header turns on, against the testbench's own count rather than the sequencer's parameter;
+- SLEEP dropped and raised again during the count, and a reset during wake;
+- a write in the cycle that enters sleep, and a read issued while SLEEP is 1, which the model flags;
+- a clock stopped in sleep and before the entry edge.
+
+``tests/sequencer_reset_tb.sv`` counts every sequencer output that is unknown after reset. It applies reset at power-up with CLK and SLEEP unknown, low, high or toggling, and in each state with the clock running or stopped. ``benches/sequencer.sh`` runs both testbenches in Icarus as the bench ``sequencer`` and prints ``failures`` and ``reset_unknowns``. Note that an asynchronous reset held low from time zero without an edge leaves the outputs unknown in Icarus until the first falling clock edge. The reset test therefore applies reset as an edge, and the datasheet asks for one.
+
+``flow/run_flow.sh`` takes the sequencer through the kit's stock OpenROAD flow on sky130hd, from synthesis to the finished layout, in a run folder outside the sources. It then times the routed layout with OpenSTA at the slow corner (ss, 100 C, 1.60 V, max RC) and the fast corner (ff, -40 C, 1.95 V, min RC), one at a time, with a 5 % derate, and prints the router's violations and the setup and hold slack. The flow's ``make lvs`` target fails as installed, so the script leaves it out, and the sequencer's layout gets no LVS check.
+
+Running a bench
+---------------
+
+While you design, run one bench at one corner, for example:
+
+.. code-block:: sh
+
+   signoff sim signoff/persist8t.toml function --corner tt
+
+A whole-macro run holds about 2.3 GB. ``make test`` runs at most eight of them at once (``JOBS``), with ``signoff/persist8t_core.toml`` beside them on one core. Each configuration's output goes to ``build/logs/`` and is printed once both have ended.
+
+The Makefile sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which puts ngspice's device data on transparent huge pages. Beside two other runs, a leakage run took 114 s with it and 130 s without, with the same figures.
+
+Bench times
+-----------
+
+The ``.ci/run`` of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 2107 s (35.1 minutes) of ``make test`` on 8 cores. Of that, the spec check of ``signoff/persist8t.toml`` took 1884 s and its four planted faults 216 s. The bench times that it printed are given below. Each is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. The retention and model benches also print the CPU time of their ngspice runs, which the CI log sums.
+
+.. list-table:: Bench times in the CI run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Run minutes
+     - ngspice CPU minutes
+     - Longest run, minutes
+   * - function
+     - 5
+     - 118.7
+     -
+     - 24.5
+   * - retention
+     - 155
+     - 41.3
+     - 39.5
+     - 0.4
+   * - wake
+     - 5
+     - 36.5
+     -
+     - 7.8
+   * - model
+     - 5
+     - 19.0
+     - 18.8
+     - 4.0
+   * - read_access
+     - 2
+     - 11.4
+     -
+     - 5.7
+   * - power
+     - 1
+     - 4.3
+     -
+     - 4.3
+   * - rbl_margin
+     - 2
+     - 4.3
+     -
+     - 2.4
+   * - leakage
+     - 1
+     - 2.3
+     -
+     - 2.3
+   * - flow
+     - 1
+     - 1.2
+     -
+     - 1.2
+   * - write_margin
+     - 5
+     - 0.1
+     -
+     - 0.0
+   * - sequencer
+     - 1
+     - 0.0
+     -
+     - 0.0
+   * - core_leakage (core configuration)
+     - 1
+     - 1.7
+     -
+     - 1.7
+
+The run misses the 30-minute aim of the specification, and the aim stands in ``signoff/pending``. The benches need about 240 minutes of run time, which is 30 minutes on eight cores before the faults start. The five function runs alone need about 110 CPU minutes at the truncation tolerance that their order margin needs. Each function run is bound by its own device evaluation rather than by the other runs. Two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench". Two earlier CI runs, before the model, sequencer and flow benches were added, took 29.6 and 31.0 minutes of ``make test``.
+
+Simulator settings
+------------------
+
+The benches depart from ngspice's defaults in the settings below, and each is given here with the runs that set it. A setting that shortens a run was kept only where the bench's figure held. The tolerances ``abstol`` and ``vntol``, the trapezoidal integration and the iteration limits stay at their defaults. Trials of gear integration and of higher iteration limits on the function bench are recorded in the design failures, section "CI time of the function bench".
+
+Solver
+~~~~~~
+
+Every bench of ``signoff/persist8t.toml`` uses the KLU sparse solver (``options = "klu"``), which loaded and solved the macro about three times faster than the default solver (design failures, section "Butterfly sweep through the whole macro").
+
+Largest time step
+~~~~~~~~~~~~~~~~~
+
+The transient benches of the macro limit the internal step to 1 ns. Against a 100 ps limit, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in ``signoff sim`` runs on the extracted core. On the first cut of the macro the 1 ns limit brought the function bench at tt from 13.7 to 8.7 minutes and the wake bench at ss from 15.3 to 8.0 minutes, with the same figures. A looser limit gave no shorter function run, because the clock and data edges set the steps there. In plain ``ngspice -b`` runs at tt of the deck that signoff wrote for the CI run of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", a limit of 2 ns and 5 ns gave 15,406 and 15,324 time points and took 1294 and 1310 s, against 15,719 time points at 1 ns.
+
+The RBL margin bench allows a step of 1 us, because its 1 ms high phase has no events and its clock edges are breakpoints.
+
+Truncation tolerance
+~~~~~~~~~~~~~~~~~~~~
+
+ngspice lowers the truncation tolerance ``trtol`` from 7 to 1 for the whole circuit when it holds an XSPICE device, here the sequencer's ``d_cosim`` model and its bridges. A bench sets it back to 7 (``set xtrtol=7``) where its figure moved by less than 1 % in the comparison below, and keeps 1 elsewhere. The model bench's short read keeps 1, as the read access bench does.
+
+.. list-table:: Figures at trtol 1 and at a looser tolerance
+   :header-rows: 1
+
+   * - Bench
+     - Kept
+     - Figure
+     - At 1
+     - Looser
+     - Run
+   * - wake
+     - 7
+     - First correct read after wake, ss
+     - 68.969 ns
+     - 69.000 ns at 7
+     - ``signoff sim`` at ss, with an earlier stimulus that rewrote and read back all 16 words after the second sleep
+   * - power
+     - 7
+     - Power, tt
+     - 0.16098 mW
+     - 0.16195 mW at 7
+     - ``signoff sim`` at tt
+   * - leakage
+     - 7
+     - Retention over standby leakage, ff
+     - 5.27709 %
+     - 5.27705 % at 7
+     - ``signoff sim`` at ff
+   * - rbl_margin
+     - 7
+     - RBL margin, ff
+     - 921.274 mV
+     - 921.274 mV at 7
+     - ``signoff sim`` at ff
+   * - function
+     - 1
+     - Precharge order margin, tt
+     - 0.1209 ns
+     - 0.1197 ns at 2, 0.1186 ns at 3, 0.1106 ns at 7
+     - Plain ``ngspice -b`` runs at tt of the deck that signoff wrote for the CI run of the commit "State which runs the bypass and trtol comments of the wake and power decks come from" (1321 s at 1, and 1159, 1014 and 635 s looser)
+   * - read_access
+     - 1
+     - Read access, ss, 0 C
+     - 1.4766 ns
+     - 1.5139 ns at 7
+     - ``signoff sim`` at ss
+
+Every ``signoff sim`` run above simulated the extracted core.
+
+Device bypass
+~~~~~~~~~~~~~
+
+The function, wake and power benches skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (``option bypass=1``). The other benches run without it.
+
+.. list-table:: Figures without and with device bypass
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Without
+     - With
+     - Run
+   * - function
+     - Precharge order margin, tt
+     - 0.120944 ns
+     - 0.120923 ns
+     - Plain ``ngspice -b`` runs at tt of the same deck, each beside one other run (1300 s without, 1142 s with)
+   * - wake
+     - First correct read after wake, ss
+     - 69.013 ns
+     - 69.013 ns
+     - ``signoff sim`` at ss
+   * - power
+     - Power, tt
+     - 0.16195 mW
+     - 0.16160 mW
+     - ``signoff sim`` at tt, in the same run that dropped the two write and read pairs after the measured window, so the change includes both
+
+Note that the plain function run was shorter with bypass, but the CI run with it was no shorter.
+
+Minimum conductance
+~~~~~~~~~~~~~~~~~~~
+
+The decks that simulate the sleeping array (the retention level deck, the wake, leakage and core leakage decks, and the model's core deck) set gmin to 1e-16 S. The array leaks only picoamperes at the cold corners, so the default of 1e-12 S would carry more current than the array, and 1e-15 S still moved the retention level at ss by more than row ``retention_gmin`` allows. The runs that set the value are recorded in the design failures, section "Cold leakage still biased at gmin of 1e-15 S". Row ``retention_gmin`` checks the value at every corner against a second operating point at 1e-17 S. In the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" the largest shift was 1.98 mV, at ss, against the limit of 5 mV.
+
+The half-cell decks (the butterfly of the retention bench, and the model bench's hold and cell decks) set gmin to 1e-15 S. They hold no sleeping array, and no run that compares this value with another was recorded.
+
+Retention operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both operating points of the retention level deck go straight to gmin stepping (``noopiter``), because plain Newton never reached them in 100 iterations. Going straight there gave the same level with about a quarter fewer iterations. The figures of that comparison were not kept.
+
+``reltol`` stays at its default of 1e-3. A value of 1e-4, tried to bring the retention level below the solver's voltage tolerance of about 1.2 mV, made gmin stepping and source stepping fail at ss, and the fallback to a transient operating point had not finished after 10 minutes. Row ``retention_gmin`` therefore carries up to about 2 mV of solver tolerance within its limit.
+
+Row ``retention_gmin`` is judged on the run without mismatch at each corner. A mismatch sample of the retention bench therefore leaves out the level deck's second operating point at 1e-17 S, which is a third of that deck's time.
+
+Shortened stimuli
+~~~~~~~~~~~~~~~~~
+
+The wake bench rewrites two words before its second sleep, the second of them in the cycle that enters sleep, and reads three words back. The RBL margin bench starts from held cell states instead of 16 writes, which gave the same margins (921.27 mV at ff, 899.63 mV at sf).

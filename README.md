@@ -23,7 +23,7 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-The figures below come from the `.ci/run` of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" on a clean clone. The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the four planted faults were caught: `keeper_missing` at -53.9 mV of RBL margin at sf, `clamp_wire` at 150531 % retention leakage at ff, `clamp_wire_model` at 99.7 % model retention leakage at ff, and `wake_cycles_zero` with 14 failed checks of the sequencer bench. The layout fault `header_source_on_vvdd` failed LVS of the core. `doc/datasheet.rst` gives every row at each corner with its source.
+The figures below come from the `.ci/run` of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" on a clean clone. The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the four planted faults were caught: `keeper_missing` at -53.9 mV of RBL margin at sf, `clamp_wire` at 150531 % retention leakage at ff, `clamp_wire_model` at 99.7 % model retention leakage at ff, and `wake_cycles_zero` with 14 failed checks of the sequencer bench. The layout fault `header_source_on_vvdd` failed LVS of the core. The datasheet gives every row at each corner with its source.
 
 | Row (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -49,85 +49,46 @@ The figures below come from the `.ci/run` of the commit "Add the timed model wit
 | Sequencer bench failed checks, reset unknowns (0, 0) | 0, 0 | | | | |
 | Sequencer flow: router violations (0), setup and hold slack at slow and fast, ns (at least 0) | 0; 4.459, 0.560; 5.788, 0.202 | | | | |
 
-The RBL margin at sf is a row of the project (`rbl_margin_cold`), because only at the cold corners does a missing keeper show. The leakage cell-state check runs at ff alone. `doc/crossings.rst` records the shortest bench of each block at the crossings of the supply and temperature ranges, where no block missed a row.
-
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | Periphery supply and ground, 1.62 V to 1.98 V |
-| VDDA, VSSA | supply | Core supply (the header's source) and ground. Tie them to VDD and VSS outside the macro |
-| CLK | input | Clock, 50 MHz at most, 50 % duty. The high phase accesses, the low phase precharges |
-| CE | input | Access enable for the cycle |
-| WE | input | 1 writes D to word A, 0 reads word A to Q |
-| A[3:0] | input | Word address |
-| D[15:0] | input | Write data |
-| Q[15:0] | output | Read data, valid from the access time after a read's rising edge until the next read starts, and forced to 0 while the macro is isolated |
-| SLEEP | input | 1 requests retention, 0 requests the active mode, synchronous to CLK. No read may be issued while SLEEP is 1, because the falling edge that enters sleep forces Q to 0 half a cycle after the read started. A write in the cycle that enters sleep is kept. CLK must give one falling edge after SLEEP rises, and must run during wake |
-| RST_N | input | Asynchronous reset of the sequencer, active low. Reset gives the retention state |
-| READY | output | 1 while accesses are accepted |
-
-A, D, CE and WE must be stable from 2 ns before the rising edge of CLK until 1 ns after its falling edge. CLK may stop in sleep. A read phase may last up to 1 ms, because the keeper on each read bit line holds it against the leakage of the unselected cells.
-
-## Sleep and wake
-
-At the first falling edge of CLK with SLEEP = 1 the sequencer clears `ready`, `out_en`, `hdr_on` and `bl_on` together. The header PMOS turns off and the clamp holds VVDD, the bit lines are parked at 0 once the word lines are off, and Q is forced to 0. At the first falling edge with SLEEP = 0 the header turns on, and after `WAKE_CYCLES` further falling edges (2 by default) READY rises and the next rising edge can start an access.
+The RBL margin at sf is a row of the project (`rbl_margin_cold`), because a missing keeper shows only at the cold corners. The leakage cell-state check runs at ff alone. In this run the cell-state counts of the retention and wake benches could not fail, because they looked at each cell at most 10 ns after its hold was released, long before a cell without a second stable state would move. The design review gives the fix (section "Fourth review"). The crossings record gives the shortest bench of each block where the supply and temperature ranges cross, and every block met its rows there.
 
 ## Building and testing
 
-You need ngspice 45, Icarus Verilog, Magic and Netgen (for the core layout, its extraction and LVS), OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD (for the sequencer's flow), Python 3 with NumPy and pytest (and matplotlib for `make datasheet`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need these tools:
+
+- ngspice 45, Icarus Verilog, and Python 3 with NumPy and pytest (matplotlib as well for `make datasheet`);
+- Magic and Netgen, for the core layout, its extraction and LVS;
+- OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD, for the sequencer's flow;
+- the SKY130 PDK under `$PDK_ROOT`;
+- `signoff`, the sign-off command that judges the project against the specification's limits.
 
 ```
 make        # sequencer for d_cosim, core layout, generated netlists and bench includes
 make test   # measurement tests, signoff run on each configuration, then the pending list
 ```
 
-While designing, run one bench at one corner, for example `signoff sim signoff/persist8t.toml function --corner tt`. A whole-macro run holds about 2.3 GB, so `make test` runs at most eight of them at once, with `signoff/persist8t_core.toml` beside them on one core, and each configuration's output goes to `build/logs/` and is printed when both have ended. The Makefile sets `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, which puts ngspice's device data on transparent huge pages: beside two other runs a leakage run took 114 s instead of 130 s, with the same figures.
+CI runs `.ci/run`, which checks that these tools are installed, runs `make test` and then prints each bench's run time. Each configuration in `signoff/` ends its log with a verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The `.ci/run` of the commit named under Results took 2107 s (35.1 minutes) of `make test` on 8 cores, with `signoff/persist8t_core.toml` run beside `signoff/persist8t.toml`. The spec check of the macro took 1884 s and its four planted faults 216 s after it. The bench times that it printed are below. Each is the sum of the runs' times from their deck and log file times, with eight runs at once on eight cores, so it is close to each run's CPU time but includes the slowdown that the runs cause one another. The retention and model benches also print the CPU time of their ngspice runs, which the CI log sums.
+`make test` took longer than the specification's 30-minute aim on 8 cores in every CI run with the present benches (simulation guide, section "Bench times"). While you design, run one bench at one corner instead:
 
-| Bench | Runs | Run minutes | ngspice CPU minutes | Longest run, minutes |
-|---|---|---|---|---|
-| function | 5 | 118.7 | | 24.5 |
-| retention | 155 | 41.3 | 39.5 | 0.4 |
-| wake | 5 | 36.5 | | 7.8 |
-| model | 5 | 19.0 | 18.8 | 4.0 |
-| read_access | 2 | 11.4 | | 5.7 |
-| power | 1 | 4.3 | | 4.3 |
-| rbl_margin | 2 | 4.3 | | 2.4 |
-| leakage | 1 | 2.3 | | 2.3 |
-| flow | 1 | 1.2 | | 1.2 |
-| write_margin | 5 | 0.1 | | 0.0 |
-| sequencer | 1 | 0.0 | | 0.0 |
-| core_leakage (core configuration) | 1 | 1.7 | | 1.7 |
+```
+signoff sim signoff/persist8t.toml function --corner tt
+```
 
-The run misses the 30-minute aim, and the aim stands in `signoff/pending`. The benches need about 240 minutes of run time, 30 minutes on eight cores before the faults start, and the five function runs alone need about 110 CPU minutes at the truncation tolerance that their order margin needs. Each function run is bound by its own device evaluation rather than by the other runs: two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench". Two earlier CI runs, before the model, sequencer and flow benches were added, took 29.6 and 31.0 minutes of `make test`.
+The simulation guide describes the benches, their run times and the simulator settings that they use.
+
+## Using the macro
+
+A read or write takes one cycle of CLK. Set SLEEP to 1 to put the macro to sleep and to 0 to wake it, and start an access only while READY is 1. The datasheet holds the port table (section "Function"), the timing, the rules for SLEEP, CLK and RST_N (section "Sleep and wake") and every figure at each corner with its source. For a simulation of your own design, use the timed model `model/persist8t.sv` (datasheet, section "Timed model").
 
 ## Core layout
 
-The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Magic from the kit's device generators, and `make` writes its GDS under `build/layout/`. The bit cell is drawn once, 3.70 um wide and 4.79 um tall (17.7 um2), with its two half cells as mirror images, and is placed 16 x 16 with rows mirrored in pairs that share the VDDA tap and n-well. The header (the 8 um switch as eight 1 um fingers, and the clamp) sits below the array, and VVDD, VSSA and VDDA run as metal2 spines on the left. The core measures 63.00 um by 83.54 um, 5,263 um2, from signoff's `persist8t_core.area_um2`. The periphery is not drawn, and its wire loads are estimated from the drawn cell pitch.
+The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Magic, and `make` writes its GDS under `build/layout/`. The periphery is not drawn. The datasheet describes the drawing and its area (section "Area").
 
 ![Core layout](doc/core_layout.png)
 
-`signoff/persist8t_core.toml` checks the core alone: DRC, LVS against `cells/persist8t_core.sp`, extraction, and the retention leakage of the extracted core (bench `core_leakage`). Every transistor bench of `signoff/persist8t.toml` simulates the extracted core inside the schematic periphery. The decks reach the cells by the extracted core's flat node names (`xdut.xcore.xr0_xc0_q`), so they do not run on the schematic core.
+`signoff/persist8t_core.toml` checks the core alone: DRC, LVS against `cells/persist8t_core.sp`, extraction, and the retention leakage of the extracted core (bench `core_leakage`). Every transistor bench of `signoff/persist8t.toml` simulates the extracted core inside the schematic periphery.
 
-## Benches
-
-Every deck in `benches/` is short and includes the macro fixture `benches/macro.sp` (macro, supplies, output loads). Stimuli and held cell states are generated from cycle lists by `benches/gen_decks.py` into `build/benches/`, and each deck keeps its measurement in its own `.control` block or in a post script built on `benches/measure.py`. The retention bench is a command (`benches/retention.py`) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state, and counts the cells that lose their state in 10 ns after the release. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
-
-The largest transient step is 1 ns. Against a 100 ps step, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in `signoff sim` runs on the extracted core. ngspice lowers the truncation tolerance `trtol` from 7 to 1 for the whole circuit when it holds an XSPICE device, here the sequencer's `d_cosim` model and its bridges. The wake, power, leakage and RBL margin benches set it back to 7 (`set xtrtol=7`), where their figures moved by 0.6 % or less in `signoff sim` runs on the extracted core: the first correct read after wake from 68.969 ns to 69.000 ns at ss, power from 0.16098 mW to 0.16195 mW at tt, the leakage ratio from 5.27709 % to 5.27705 % at ff, and the RBL margin not at all (921.274 mV at ff). The function and read access benches keep 1, because there the figures moved by more than 1 %: the precharge order margin at tt from 0.1209 ns to 0.1197 ns with `xtrtol=2`, and the read access at ss, 0 C from 1.4766 ns to 1.5139 ns with `xtrtol=7`. The function, wake and power benches also skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (`option bypass=1`): the order margin at tt moved from 0.120944 ns to 0.120923 ns and a plain function run took 1142 s against 1300 s without it, each beside one other run, the first correct read after wake stayed at 69.013 ns at ss, and the power moved from 0.16195 mW to 0.16160 mW at tt. The wake bench rewrites two words before its second sleep, the last in the cycle that enters sleep, and reads three back, and the RBL margin bench starts from held cell states instead of 16 writes, which gave the same margins (921.27 mV at ff, 899.63 mV at sf). A mismatch sample of the retention bench leaves out the level deck's second operating point at the lower gmin, since the `retention_gmin` row is judged on the run without mismatch at each corner, and both operating points go straight to gmin stepping (`noopiter`), because plain Newton never reached them in 100 iterations.
-
-## Sequencer as logic
-
-`tests/sequencer_tb.sv` is a self-checking testbench around the timed model with the RTL sequencer inside. It checks sleep entry on one falling edge with all four sequencer outputs together, READY on exactly the second falling edge after the header turns on (against its own count, not the sequencer's parameter), SLEEP dropped and raised again during the count, reset during wake, a write in the cycle that enters sleep, a read issued while SLEEP = 1, which the model flags, and a clock stopped in sleep and before the entry edge. `tests/sequencer_reset_tb.sv` counts every sequencer output that is unknown after reset, at power-up with CLK and SLEEP unknown, low, high or toggling, and after a reset in each state with the clock running or stopped. `benches/sequencer.sh` runs both in Icarus as the bench `sequencer` and prints `failures` and `reset_unknowns`. An asynchronous reset held low from time zero without an edge leaves the outputs unknown in Icarus until the first falling clock edge, so the reset test applies reset as an edge, and the datasheet asks for one.
-
-`flow/run_flow.sh` takes the sequencer through the kit's stock OpenROAD flow on sky130hd, from synthesis to the finished layout, in a run folder outside the sources. It then times the routed layout with OpenSTA at the slow (ss, 100 C, 1.60 V, max RC) and fast (ff, -40 C, 1.95 V, min RC) Liberty corners, one at a time, with a 5 % derate, and prints the router's violations and the setup and hold slack. In a `signoff sim` run of the flow bench the layout had 0 router violations, with setup and hold slack of 4.459 ns and 0.560 ns at the slow corner and 5.788 ns and 0.202 ns at the fast corner. The flow's `make lvs` target fails as installed, so the script leaves it out, and the sequencer's layout gets no LVS check.
-
-## Datasheet
-
-`doc/datasheet.rst` is the user guide of the macro, with the table of every row at each corner and its source. `make datasheet` (needs matplotlib) writes its plots and its table, `doc/datasheet_figures.rst`, from the output of the last `make test`.
-
-## Layout of the repository
+## Where things are
 
 | Folder | Holds |
 |---|---|
@@ -139,4 +100,12 @@ The largest transient step is 1 ns. Against a 100 ps step, read access at ss mov
 | `benches/` | ngspice decks, their generator and the measurement code |
 | `signoff/` | The locked limits, the configurations of the macro and of the drawn core, and `pending` |
 | `tests/` | Tests of the measurement code, the sequencer and model testbenches, the cases written here in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet with its plots and their generators, design review table, design failure notes and crossings record |
+| `doc/` | The documents below, with the datasheet's plots and their generators |
+
+| Document | File | Contents |
+|---|---|---|
+| Datasheet | `doc/datasheet.rst` | Ports, timing, sleep and wake, retention, area, the timed model, and every figure at each corner with its source. `make datasheet` regenerates its plots and its figure table (`doc/datasheet_figures.rst`) from the output of the last `make test` |
+| Simulation guide | `doc/simulation.rst` | The benches, the sequencer's testbenches and flow, bench run times, and the simulator settings with the runs that set them |
+| Crossings record | `doc/crossings.rst` | The shortest bench of each block at the crossings of the supply and temperature ranges |
+| Design review | `doc/design_review.rst` | The review findings, each with its fix and the test or run that covers it |
+| Design failures | `doc/design_failures.rst` | Failures met during bring-up, with their causes and fixes |
