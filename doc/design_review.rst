@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second set of cases came later from a reading of the plan alone, without simulation. Each finding below is a failing case against the plan, with the fix that went into the design and the test or run in this project that covers it. Where the part that covers a finding is not built yet, the finding names that part, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second set of cases came later from a reading of the plan alone, without simulation, and a third from the landed benches and the planted faults. The plan's change that switches the periphery off in sleep was reviewed in the same way as the first plan, and a reading of the landed netlists and benches gave a fourth set. Each finding below is a failing case against the plan, with the fix that went into the design and the test or run in this project that covers it. Where the part that covers a finding is not built yet, the finding names that part, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -53,7 +53,7 @@ First review
    * - 8
      - At ss and sf, 0 C, the default gmin of 1e-12 S carries more current than the array leaks, and the retention level comes out about 0.1 V low.
      - medium
-     - The retention, wake and leakage decks set gmin to 1e-16 S (1e-15 S still moved the level by 9.7 mV at ss).
+     - The decks that simulate the sleeping array set gmin to 1e-16 S (simulation guide, section "Minimum conductance").
      - Row ``retention_gmin`` at every corner: the retention level moves by less than 5 mV when gmin drops to 1e-17 S.
    * - 9
      - This kit's ``sf`` section makes the NMOS fast and the PMOS slow, so a write margin sized at sf is sized at its easiest corner.
@@ -64,7 +64,7 @@ First review
      - The CPU estimate left out faults and the core's own configuration, and a whole run misses the 30-minute aim on 2 cores.
      - medium
      - The clock stops during sleep, and faults aim at one-corner rows.
-     - The CI log prints each bench's time, and the README quotes the measured total.
+     - The CI log prints each bench's time, and the simulation guide gives the measured total (section "Bench times").
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - A read accepted in the cycle that enters sleep has Q forced to 0 half a cycle later, so a host that captures Q at the next rising edge takes 0.
      - medium
      - The port table forbids a read while SLEEP = 1, and the timed model is to flag one.
-     - The README's port table states the rule, and the timed model counts and reports such a read, which ``tests/sequencer_tb.sv`` checks.
+     - The datasheet's port table states the rule, and the timed model counts and reports such a read, which ``tests/sequencer_tb.sv`` checks.
 
 Third review
 ------------
@@ -132,11 +132,11 @@ These cases came from reading the landed benches and from planting the circuit f
      - One CI run took 7,247 s, past the 120-minute limit of a CI run and far from the 30-minute aim.
      - high
      - Held states without ``.ic``, the retention bench rebuilt, the largest transient step at 1 ns, trtol back at 7 and device bypass where the figures hold, shorter wake and RBL margin stimuli, eight runs at once on transparent huge pages, and the two configurations side by side.
-     - ``.ci/run`` prints the wall time and each bench's time, and the README gives the measured table.
+     - ``.ci/run`` prints the wall time and each bench's time, and the simulation guide gives the measured table (section "Bench times").
    * - 5
-     - The keeper fault was to fail ``rbl_margin`` at ff, but at ff the off precharge and park devices leak more into RBL than the adverse read stacks draw, so a column without its keeper still gives 902.5 mV.
+     - The keeper fault was to fail ``rbl_margin`` at ff, but at ff the off precharge and park devices leak more into RBL than the adverse read stacks draw, so a column without its keeper still gave 902.5 mV in a ``signoff sim`` run of a patched copy on the schematic core.
      - high
-     - A project row ``rbl_margin_cold`` runs the same bench at sf, 0 C, where the clean column gives 899.6 mV and the column without its keeper -104.4 mV.
+     - A project row ``rbl_margin_cold`` runs the same bench at sf, 0 C, where in the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" the clean column gave 899.6 mV and the column without its keeper -53.9 mV.
      - ``[[fault]] keeper_missing`` against ``spec:rbl_margin_cold``.
    * - 6
      - The clamp fault, once drawn in the layout, made the drawn core differ from its schematic, so the extracted cells lost their schematic names; the leakage bench's cell holds then sat on nodes that nothing else touched, and the run stopped with "Timestep too small" instead of giving a figure.
@@ -146,5 +146,90 @@ These cases came from reading the landed benches and from planting the circuit f
    * - 7
      - The sequencer's d_cosim model and its bridges are XSPICE devices, and ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 for them, so every macro bench took about twice the time points that its analog nodes need.
      - medium
-     - The wake, power, leakage and RBL margin benches keep the tolerance at 7 (``set xtrtol=7``), where their figures moved by 0.6 % or less; the function and read access benches keep 1, where their figures moved by more than 1 %.
-     - Each deck's comment names its ``signoff sim`` comparison; ``.ci/run`` prints each bench's time.
+     - The wake, power, leakage and RBL margin benches set the tolerance back to 7 (``set xtrtol=7``), and the function and read access benches keep 1, each as its comparison run showed.
+     - The simulation guide, section "Simulator settings", names the comparison run of each bench, and ``.ci/run`` prints each bench's time.
+
+Review of the periphery change
+------------------------------
+
+These cases were worked by hand from the plan's figures and the kit's junction parameters. The same review's cases on the 10T variant are not entered here, because the variant is not built (row ``persist10t`` of ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Wake at ss from the retention point. ``bl_on`` rises, and the control block on the rising periphery supply (VDDP) turns the precharge and the cross-coupled write pair on while the parks still hold the 48 bit lines at 0. About 5 mA flows through a 35 to 110 ohm switch and VDDP sits at 66 to 89 % of VDD, so a release that waits for 90 % never comes, READY rises anyway and the first read fails. A comparison of VDDP with VDD would also chatter on the first precharge.
+     - high
+     - One always-on release signal gates the parks, the precharge enable and the write pair's supply together. It rises after a latched always-on delay sized at ss, never from a comparison of VDDP with VDD.
+     - The wake bench starts from the retention operating point at every corner and checks its first read. The release signal comes from the latched always-on delay and never from VDDP. Row ``sleep_wordlines`` holds every word line below 0.1 V in sleep and while VDDP falls and rises.
+   * - 2
+     - Two macros at 150 to 240 CPU minutes of benches each, with their faults and core configurations, need 350 to 530 CPU minutes, 44 to 66 minutes on 8 cores with perfect packing. The new periphery rows had no CPU estimate, and at ss VDDP would take milliseconds of simulated time to fall by leakage.
+     - medium
+     - Each configuration has a measured budget of at most 110 CPU minutes with its faults, and no run over 10 minutes. The periphery hazards run as phases of the wake transient, and an always-on pull-down ends the fall of VDDP within about 100 ns. The 10T variant joins ``signoff/`` only once the measured sum fits.
+     - The CI time rows of ``signoff/pending`` (``ci_time_30_min`` and ``persist10t``), and the bench times that ``.ci/run`` prints.
+
+Fourth review
+-------------
+
+These cases came from a reading of the landed netlists, benches and documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The retention checks could not fail. Each cell's state was forced at time 0, and the checks looked at 10 ns (retention) or at time 0 (wake). At ss the sleeping array leaks about 6 pA, about 23 fA a cell, so a storage node without a second stable state would move by microvolts before it was looked at.
+     - high
+     - Each cell's state is checked where its holds cannot help it, with the holds released.
+     - The retention bench's released-state check at every corner.
+   * - 2
+     - The core leakage deck released each hold to a zero conductance, so on a renamed net it would stop with a singular matrix rather than fail, as the leakage bench once did (third review, case 6).
+     - medium
+     - Each hold of the core leakage deck keeps 1e-18 S after its release, as in the leakage bench.
+     - Bench ``core_leakage`` of ``signoff/persist8t_core.toml``.
+   * - 3
+     - The crossings record was silent on the control block and the row decoder. In a reduced deck the precharge order margin at ff, 1.98 V, 0 C was 64 ps.
+     - medium
+     - The function bench, whose precharge order the two blocks set, is run at ff, 1.98 V, 0 C and at ff, 1.62 V, 70 C.
+     - The crossings record, from ``signoff sim`` runs of ``function`` at the commit "Keep only the cell comments that explain a hazard or an unusual size": order margin 78 ps and 121 ps, no bit error and no word line fault.
+   * - 4
+     - The datasheet named sf as the corner with the lowest retention level, but fs has it (0.911 V against 1.009 V at sf in the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text").
+     - low
+     - The datasheet names fs for the lowest retention level and sf for the lowest hold margin, each with the run that gave it.
+     - ``signoff sim`` runs of the retention bench without mismatch at fs and sf at the commit "Keep only the cell comments that explain a hazard or an unusual size" (0.9110 V and 1.0087 V), and the figure table of the CI run.
+   * - 5
+     - The documents gave two figures for the keeper fault at sf (-104.4 mV from a run before the RBL margin bench started from held states, and -53.9 mV).
+     - low
+     - Every document gives -53.9 mV from the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text", and the 902.5 mV at ff names its own run.
+     - ``[[fault]] keeper_missing`` against ``spec:rbl_margin_cold``, whose figure every CI run prints.
+   * - 6
+     - The row ``extracted_inner_names`` of ``signoff/pending`` did not say which probe names signoff maps to the extracted core, nor that the decks no longer run with ``--schematic``.
+     - low
+     - The row gives the rule, the error, and what the extracted netlist shows of each cell's flat nodes.
+     - The extracted netlist of the core from the ``function`` runs of the crossings record, in which each cell's flat ``q`` and ``qb`` sit on its own write word line and write bit lines, and ``q`` drives its own read stack on its read word line and read bit line.
+   * - 7
+     - The macro's subcircuits, layout cells and sequencer module had generic names (``column``, ``header``, ``power_sequencer``), which can clash with cells of the same name in a design that places the macro.
+     - low
+     - Every subcircuit, layout cell and RTL module of the macro is named ``persist8t``, ``persist8t_core`` or ``persist_`` and a name, in the commit "Prefix every subcircuit, layout cell and RTL module of the macro with persist\_".
+     - Every bench and the core's LVS stop on a name that no netlist defines. The ``function`` and ``retention`` runs at the commit "Keep only the cell comments that explain a hazard or an unusual size" ran on the renamed netlists, and the core extracted in them matched its schematic uniquely.
+   * - 8
+     - The README mixed the user guide with bench times, simulator settings and a second port table, which worded SLEEP and Q differently from the datasheet, and the reasons for the simulator settings stood in three documents.
+     - low
+     - The README is a short user guide. The simulation guide holds the bench times and every simulator setting with its runs, and the datasheet holds the one port table.
+     - No test checks the documents. They were parsed with docutils without a warning when they were changed.
+   * - 9
+     - The cell netlists explained routine sizes at length, so the few comments that mark a hazard or an unusual size were hard to find.
+     - low
+     - Routine sizes lost their comments, and long channels, skews, orderings and sizes set by a corner or a budget kept a sentence, in the commit "Keep only the cell comments that explain a hazard or an unusual size". No device, size or connection changed, and the ``keeper_missing`` patch was rebuilt on the new column text.
+     - The ``function`` and ``retention`` runs at that commit (crossings record and datasheet), and the core's LVS match in them.
