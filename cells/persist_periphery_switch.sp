@@ -15,7 +15,7 @@ xdrive_n switch_off switch_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xdrive_p switch_off switch_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * switch
-* L = 0.25 um leaks about 40 000 times less than 0.15 um at ff, 70 C for 1.7 times the on
+* L = 0.25 um leaks about 47 000 times less than 0.15 um at ff, 70 C for 1.7 times the on
 * resistance, which a stacked pair of 0.15 um devices (60 times less, twice the resistance) does not match.
 * 240 um in 48 fingers keeps VDDP within 5 % of VDD in the worst access cycle at ss.
 xswitch vddp switch_off vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=34.8 as=36.25 pd=278.4 ps=290

@@ -1,7 +1,7 @@
 persist8t datasheet
 ===================
 
-persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell with a separate two-transistor read stack, so a read never disturbs the storage nodes. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery stays on VDD with the bit lines parked at 0. The macro keeps its data through sleep and wakes to a correct read within 100 ns.
+persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell with a separate two-transistor read stack, so a read never disturbs the storage nodes. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery is switched off behind a PMOS from VDD, with the bit lines parked at 0 and every word line clamped to VSS. The macro keeps its data through sleep and wakes to a correct read within 100 ns.
 
 The macro holds no feedback amplifier and no self-biased block, so it has no stability or start-up figure. The read path is a skewed inverter with a keeper, and the clamp is a diode-connected device on the supply, not a regulator. No noise figure applies: a read resolves a full-swing read bit line, and the retention margin is the hold static noise margin given below.
 
@@ -83,11 +83,11 @@ Timing
 Sleep and wake
 --------------
 
-You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, turns the header off and parks the bit lines, all on that one edge. A write in the cycle that enters sleep is kept. A read issued while SLEEP is 1 returns 0, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
+You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, clamps the word lines and turns the header off, all on that one edge. A few nanoseconds later the bit lines park and the periphery's supply (VDDP) is switched off and pulled to VSS (see "Periphery in sleep" for the sequence). A write in the cycle that enters sleep is kept. A read issued while SLEEP is 1 returns 0, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
 
 In sleep, VVDD decays from VDD to the clamp's retention level. The decay takes longer at the cold corners, because there the array leaks least.
 
-You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header turns on, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge.
+You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge.
 
 .. code-block:: text
 

@@ -104,3 +104,18 @@ Each attempt below is a plain ``ngspice -b`` run, one thread, of the deck that s
 5. A largest step of 2 ns or 5 ns instead of 1 ns. The runs were no shorter, because the clock and data edges set the steps, not the limit (simulation guide, section "Largest time step").
 
 The 30-minute aim is therefore not met reliably. With the model, sequencer and flow benches added, the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 35.1 minutes of ``make test``. The aim stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time.
+
+Always-on cells missing from the bench netlists
+-----------------------------------------------
+
+The first cut of the always-on domain kept the word-line clamp and the bit-line park as small subcircuits inside ``cells/persist_always_on.sp``. The first ``signoff sim`` run of the wake bench at tt stopped with "unknown subckt: ... persist_always_on_row", because signoff copies a listed cell with only the subcircuits that it uses itself, and the top level instantiates the clamp and park directly. Each is now a block of its own file (``persist_wordline_clamp``, ``persist_bitline_park``) and a cell of the configuration's library.
+
+Periphery switch short of the droop budget
+------------------------------------------
+
+The periphery switch was first 200 um in 40 fingers at L = 0.25 um. In a ``signoff sim`` run of the read access bench at ss, 0 C, VDDP dropped 5.02 % below VDD in the worst cycle, above the 5 % that row ``periphery_droop`` allows, with a read access of 1.534 ns. At 240 um in 48 fingers the same bench gave 4.32 % at 0 C and 4.63 % at 70 C, with read access of 1.525 ns and 1.506 ns. Both runs were made on the tree of the commit "Put the periphery behind a switch from VDD, with an always-on release, clamps, parks and isolation, and measure the macro's sleep current, the word lines in sleep and the switch's droop".
+
+Leakage bench with a 100 ms sleep
+---------------------------------
+
+The time that VVDD needs after sleep entry to come within 10 mV of its retention level is measured in the leakage bench, in a last phase that enters sleep from standby and stops the clock for 100 ms. A largest step of 1 ns would need 10^8 steps, so the transient's largest step became 1 ms. In the first ``signoff sim`` run at ss the averages over the 20 ns windows of retention and standby then read 0, because no time point fell inside them. A source that drives nothing now sets a time point every nanosecond up to the entry. With points only inside the two windows the run at ss read a standby current of -56 nA from VDD and a ratio of 0.008 %, the trapezoidal rule ringing after the long steps of the clocked wake, so the grid covers the whole clocked part. At ff the array's ratio is then 5.2775 % against 5.27709 % with the old 1 ns step. The bench takes about 6 minutes a corner (5.6 at ss, 6.0 at ff) against about 2 before, and it now runs at every corner for row ``macro_sleep_current``.

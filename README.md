@@ -1,23 +1,26 @@
 persist8t
 =========
 
-persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell whose read port is a separate two-transistor stack, so a read never loads the storage nodes and the cell is sized for hold and write alone. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the macro wakes to a correct read within 100 ns. A SystemVerilog power-mode sequencer drops the header, isolates the outputs and, on wake, counts clock cycles before it accepts accesses again.
+persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell whose read port is a separate two-transistor stack, so a read never loads the storage nodes and the cell is sized for hold and write alone. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery (control, row decoder and columns) is switched off behind a PMOS from VDD, so the macro's sleep current falls with its array's. The macro wakes to a correct read within 100 ns. A SystemVerilog power-mode sequencer drops the header, isolates the outputs and, on wake, counts clock cycles before it accepts accesses again.
 
 The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, simulated in ngspice 45 with the sequencer co-simulated in Icarus through `d_cosim`.
 
 ## Block diagram
 
 ```
- CLK --+--> control: clock buffer, early and late taps, phase enables -- rd_en, wr_en, pre_n, park
-       |        ^ CE, WE               ^ ready, bl_on
-       +--> power_sequencer (SystemVerilog, falling edge) <-- SLEEP, RST_N
+ CLK --+--> control: clock buffer, early and late taps, phase enables -- rd_en, wr_en, pre_n
+       |        ^ CE, WE               ^ ready, release_n
+       +--> persist_power_sequencer (SystemVerilog, falling edge) <-- SLEEP, RST_N
                  |  hdr_on, bl_on, out_en, ready (all 0 = sleep)
                  v
- A[3:0] --> row_decoder: predecode, row gates, inverter drivers --> RWL[15:0], WWL[15:0]
+ VDD --> always on: periphery switch and its driver, release delays, VDDP pull-down,
+         word line clamps, bit line parks, Q isolation             --> VDDP, clamp, park
+                                                                         |
+ A[3:0] --> row_decoder (on VDDP): predecode, row gates, drivers --> RWL[15:0], WWL[15:0]
                                                                          |
  VDDA --> header: wide PMOS (gate ~hdr_on) + diode PMOS clamp --> VVDD --> array 16 x 16 8T
                                                                          |  RBL, WBL, WBLB [15:0]
- D[15:0] --> column x16: precharge, cross-coupled write driver,          |
+ D[15:0] --> column x16 (on VDDP): precharge, cross-coupled write driver,
              skewed sense inverter + keeper, read latch, out_en gate --> Q[15:0]
 ```
 
@@ -105,6 +108,7 @@ The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Mag
 | Document | File | Contents |
 |---|---|---|
 | Datasheet | `doc/datasheet.rst` | Ports, timing, sleep and wake, retention, area, the timed model, and every figure at each corner with its source. `make datasheet` regenerates its plots and its figure table (`doc/datasheet_figures.rst`) from the output of the last `make test` |
+| Periphery in sleep | `doc/periphery.rst` | The switched periphery, its always-on cells, the sleep and wake sequence, and the choice of the periphery switch |
 | Simulation guide | `doc/simulation.rst` | The benches, the sequencer's testbenches and flow, bench run times, and the simulator settings with the runs that set them |
 | Crossings record | `doc/crossings.rst` | The shortest bench of each block at the crossings of the supply and temperature ranges |
 | Design review | `doc/design_review.rst` | The review findings, each with its fix and the test or run that covers it |
