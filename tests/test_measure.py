@@ -304,11 +304,25 @@ def test_function_needs_every_word_line(tmp_path):
 
 # Wake
 
-def wake_bench(tmp_path, wake_reads):
+def wake_bench(tmp_path, wake_reads, wordline_bump=None):
     ops = [write(0, 0x1234), write(1, 0xBEEF), read(1), idle(), read(0, ready=0)] + wake_reads
     waves, end = build(ops)
     waves.ramp("sleep", edge_of(3) - 5, VDD)
     waves.ramp("sleep", edge_of(3) + 5, 0.0)
+
+    # drive the switch, the release and the supply currents: 1 mA drawn, 4 mA at the wake
+    waves.base["bl_on"] = [(0.0, VDD)]
+    waves.ramp("bl_on", edge_of(4) - 3, 0.0)
+    waves.ramp("bl_on", edge_of(4) + 7, VDD)
+    waves.base["release"] = [(0.0, VDD)]
+    waves.ramp("release", edge_of(4) - 1, 0.0)
+    waves.ramp("release", edge_of(4) + 15, VDD)
+    waves.base["vddp"] = [(0.0, VDD)]
+    waves.base["i(vvdd)"] = [(0.0, -0.9e-3)]
+    waves.base["i(vvdda)"] = [(0.0, -0.1e-3)]
+    waves.pulse("i(vvdd)", edge_of(4) + 7, edge_of(4) + 9, -3e-3)
+    if wordline_bump is not None:
+        waves.pulse("wwl2", *wordline_bump)
     return table_of(tmp_path / "wake.dat", waves, end), edge_of(3) + 5
 
 
@@ -323,6 +337,46 @@ def test_wake_first_correct_read(tmp_path, wake_reads, sleep_errors, settled):
     assert result["reads"] == 3
     assert result["sleep_errors"] == sleep_errors
     assert result["first_read_ns"] == pytest.approx(edge_of(settled[0]) + settled[1] - wake, abs=1e-6)
+
+
+def test_wake_supply_figures(tmp_path):
+    table, _ = wake_bench(tmp_path, [read(0), read(1)])
+    result = figures(measure.wake_supply_figures(table, VDD))
+    assert result["inrush_ma"] == pytest.approx(4.0, abs=1e-6)
+    assert result["inrush_droop_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert result["release_delay_ns"] == pytest.approx(8.0, abs=1e-6)
+    assert result["release_to_ready_ns"] == pytest.approx(edge_of(5) - 3 - (edge_of(4) + 15), abs=1e-6)
+    assert result["sleep_wordline_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bump, peak_mv", [
+    # a word line that rises in sleep, between READY's fall and its rise
+    ((edge_of(4) + 2, edge_of(4) + 4, 0.2), 200.0),
+    # a word line still falling within 1 ns of the entry edge is given that time
+    ((edge_of(4) - 3.5, edge_of(4) - 2.3, 0.5), 0.0),
+    # a word line high in an access cycle once READY is up is not a sleep fault
+    ((edge_of(6) + 2, edge_of(6) + 4, 0.5), 0.0),
+])
+def test_sleep_wordline_windows(tmp_path, bump, peak_mv):
+    table, _ = wake_bench(tmp_path, [read(0), read(1)], wordline_bump=bump)
+    assert measure.sleep_wordline_peak(table, VDD) * 1000 == pytest.approx(peak_mv, abs=1e-3)
+
+
+def test_sleep_wordline_needs_every_line(tmp_path):
+    table, _ = wake_bench(tmp_path, [read(0), read(1)])
+    del table.columns["wwl15"]
+    with pytest.raises(MeasureError, match="no column wwl15"):
+        measure.sleep_wordline_peak(table, VDD)
+
+
+def test_periphery_droop(tmp_path):
+    waves, end = build(access_ops(3))
+    waves.base["vddp"] = [(0.0, VDD)]
+    # a dip before READY rises does not count
+    waves.pulse("vddp", 0.5, 1.2, -0.5)
+    waves.pulse("vddp", edge_of(3) + 1, edge_of(3) + 2, -0.09)
+    table = table_of(tmp_path / "read_access.dat", waves, end)
+    assert measure.periphery_droop(table, VDD) == pytest.approx(5.0, abs=1e-6)
 
 
 def test_wake_counts_errors_after_the_first_wake_only(tmp_path):
@@ -487,13 +541,17 @@ def test_snm_rejects_pair_without_gain(tmp_path):
 def test_post_scripts(tmp_path):
     table_of(tmp_path / "function.dat", *build(CHECKERBOARD))
     wake_bench(tmp_path, [read(0), read(1)])
-    table_of(tmp_path / "read_access.dat", *build(access_ops(3)))
+    access_waves, access_end = build(access_ops(3))
+    access_waves.base["vddp"] = [(0.0, VDD)]
+    table_of(tmp_path / "read_access.dat", access_waves, access_end)
 
     expected = {
         "post_function.py": {"bit_errors": 0, "reads": 2, "wordline_faults": 0, "order_margin_ns": FALLING_MARGIN},
-        "post_wake.py": {"bit_errors": 0, "reads": 3, "sleep_errors": 0, "first_read_ns": 37.0},
+        "post_wake.py": {"bit_errors": 0, "reads": 3, "sleep_errors": 0, "first_read_ns": 37.0,
+                         "sleep_wordline_mv": 0.0, "inrush_ma": 4.0, "inrush_droop_mv": 4.0,
+                         "release_delay_ns": 8.0, "release_to_ready_ns": 2.0},
         "post_read_access.py": {"access_ns": 2.7, "access_0after1_ns": 2.7, "access_1after0_ns": 2.0,
-                                "access_1after1_ns": 0.0},
+                                "access_1after1_ns": 0.0, "vddp_droop_pct": 0.0},
     }
     for script, wanted in expected.items():
         print(f"running {script}")
