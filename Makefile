@@ -11,7 +11,7 @@ JOBS ?= 8
 # leakage run took 114 s instead of 130 s, with the same figures
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 INCLUDES := function_inputs read_access_inputs model_read_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
-	asleep_inputs states_checkerboard states_zero states_rbl_margin cell_nodes
+	asleep_inputs states_checkerboard states_zero states_rbl_margin quiet_release cell_nodes
 
 .PHONY: all test measure-test signoff datasheet clean
 
@@ -44,7 +44,7 @@ build/benches/core_leakage_lists.sp: benches/gen_core_leakage.py
 	$(PYTHON) benches/gen_core_leakage.py $@
 
 # bench stimuli and cell states
-$(INCLUDES:%=build/benches/%.sp) &: benches/gen_decks.py
+$(INCLUDES:%=build/benches/%.sp) &: benches/gen_decks.py benches/measure.py
 	$(PYTHON) benches/gen_decks.py build/benches
 
 test: all measure-test signoff

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import measure
+
 WORDS = 16
 BITS = 16
 PERIOD_NS = 20.0
@@ -122,9 +124,16 @@ def held_states(words):
     for word in range(WORDS):
         for bit in range(BITS):
             one = (words[word] >> bit) & 1
-            node = f"xdut.xcore.xr{word}_xc{bit}_{'qb' if one else 'q'}"
-            lines.append(f"bhold_{word}_{bit} {node} 0 i=v({node})*(time > 0 ? 1e-18 : 1)")
+            lines.append(hold(f"bhold_{word}_{bit}", f"xdut.xcore.xr{word}_xc{bit}_{'qb' if one else 'q'}"))
     return lines + [""]
+
+
+def hold(name, node):
+    return f"{name} {node} 0 i=v({node})*(time > 0 ? 1e-18 : 1)"
+
+
+def quiet_release():
+    return ["* length of the quiet transient after the release of the held states"] + settings(quiet_stop_s=measure.QUIET_STOP)
 
 
 def settings(**values):
@@ -240,6 +249,7 @@ def main(folder):
         "states_checkerboard.sp": held_states(CHECKERBOARD),
         "states_zero.sp": held_states([0] * WORDS),
         "states_rbl_margin.sp": held_states(RBL_MARGIN_WORDS),
+        "quiet_release.sp": quiet_release(),
         "cell_nodes.sp": cell_nodes(),
     }
     os.makedirs(folder, exist_ok=True)

@@ -30,6 +30,14 @@ CURVE_NOISE = 1e-4
 
 CASES = ("0after1", "1after0", "1after1")
 
+# The quiet transient after the release of the held cell states must run this long, and no cell node
+# may move by QUIET_SETTLE in its second half. Once nothing moves, ngspice's truncation error caps the
+# step near 2.6 s, so the run costs about one step per 2.6 s of simulated time. A cell supplied at
+# 50 mV took about 0.2 s to lose its state at ss, 0 C, and the whole sleeping macro wanders by up to
+# 1.7 mV within the solver's tolerance once it is released.
+QUIET_STOP = 100.0
+QUIET_SETTLE = 10e-3
+
 
 class MeasureError(Exception):
     pass
@@ -146,26 +154,81 @@ def load_raw(path):
     return Table(path, names, data)
 
 
-def cell_state_failures(table, at, words=WORDS, bits=WORD_BITS, supply="vvdd"):
-    """Cells whose two nodes are less than half of the array supply apart at a time, and the supply.
+def closed_cells(table, at, words=WORDS, bits=WORD_BITS, supply="vvdd"):
+    """Cells whose two nodes are less than half of the array supply apart at a time, the supply, and missing names.
 
-    A cell whose nodes are not in the table counts as a failure, and so does every cell
-    when the supply is not: a check that cannot see the cell does not pass it.
+    A cell whose nodes are not in the table counts as closed, and so does every cell when the
+    supply is not: a check that cannot see the cell does not pass it.
     """
+    cells = [(word, bit) for word in range(words) for bit in range(bits)]
     if supply not in table.columns:
-        return words * bits, None, [supply]
+        return set(cells), None, [supply]
     level = float(table.value(supply, at))
-    failures, missing = 0, []
+    closed, missing = set(), []
+    for word, bit in cells:
+        nodes = cell_nodes(word, bit)
+        absent = [node for node in nodes if node not in table.columns]
+        if absent:
+            missing += absent
+            closed.add((word, bit))
+        elif abs(table.value(nodes[0], at) - table.value(nodes[1], at)) < level / 2:
+            closed.add((word, bit))
+    return closed, level, missing
+
+
+def cell_nodes(word, bit):
+    return [f"xr{word}_xc{bit}_{node}" for node in ("q", "qb")]
+
+
+def cell_state_failures(table, at, words=WORDS, bits=WORD_BITS, supply="vvdd"):
+    """Cells whose two nodes are less than half of the array supply apart at a time, and the supply."""
+    closed, level, missing = closed_cells(table, at, words, bits, supply)
+    return len(closed), level, missing
+
+
+@dataclass
+class Release:
+    failures: int
+    level: float | None
+    gap_min: float | None
+    drift: float | None
+    missing: list
+
+
+def released_states(table, words=WORDS, bits=WORD_BITS, supply="vvdd"):
+    """Cell states at the held operating point and at the end of the quiet transient after the release.
+
+    The table must start at the held point and reach QUIET_STOP. A cell fails when it is closed
+    at either end or when one of its nodes moves by QUIET_SETTLE or more in the second half, and
+    every cell fails when the supply moves that much. Gives the count, VVDD at the held point, the
+    smallest node gap at the end, the largest move in the second half and the missing names.
+    """
+    if table.time[0] != 0 or table.time[-1] < QUIET_STOP * (1 - 1e-9):
+        raise MeasureError(f"{table.path}: the transient runs from {table.time[0]:.3g} s to {table.time[-1]:.3g} s, "
+                           f"not from 0 to {QUIET_STOP:.3g} s")
+    held, level, missing = closed_cells(table, 0.0, words, bits, supply)
+    released, _, _ = closed_cells(table, table.time[-1], words, bits, supply)
+    failed = held | released
+    if level is None:
+        return Release(len(failed), None, None, None, missing)
+
+    # count cells that still move in the second half
+    late = table.time >= table.time[-1] / 2
+    drift = float(np.ptp(table.columns[supply][late]))
+    if drift >= QUIET_SETTLE:
+        failed = {(word, bit) for word in range(words) for bit in range(bits)}
+    gaps = []
     for word in range(words):
         for bit in range(bits):
-            nodes = [f"xr{word}_xc{bit}_{node}" for node in ("q", "qb")]
-            absent = [node for node in nodes if node not in table.columns]
-            if absent:
-                missing += absent
-                failures += 1
-            elif abs(table.value(nodes[0], at) - table.value(nodes[1], at)) < level / 2:
-                failures += 1
-    return failures, level, missing
+            nodes = cell_nodes(word, bit)
+            if any(node not in table.columns for node in nodes):
+                continue
+            moves = max(float(np.ptp(table.columns[node][late])) for node in nodes)
+            drift = max(drift, moves)
+            if moves >= QUIET_SETTLE:
+                failed.add((word, bit))
+            gaps.append(float(abs(table.columns[nodes[0]][-1] - table.columns[nodes[1]][-1])))
+    return Release(len(failed), level, min(gaps, default=None), drift, missing)
 
 
 class Table:

@@ -14,11 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # The level deck's second operating point, at a tenfold lower gmin, up to the end of its control block
 GMIN_SHIFT_BLOCK = r"(?s)^\* repeat the operating point with a tenfold lower gmin$.*?(?=^\.endc$)"
 
-
-
-
-
-
+# The level deck's quiet transient after the release of the held states
+QUIET_RELEASE = r"^tran 1n \{\$quiet_stop_s\} 0 \{\$quiet_stop_s\}$"
 
 
 def main():
@@ -28,19 +25,33 @@ def main():
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
 
     # level of the whole macro asleep
-    # The retention_gmin row is judged on the run without mismatch at each corner, so a mismatch
-    # sample leaves out the second operating point at the lower gmin, a third of the deck's time.
+    # The cell-state and gmin rows are judged on the run without mismatch at each corner, so a
+    # mismatch sample takes its level from the held operating point alone and leaves out the quiet
+    # transient and the second operating point.
     level_deck = folder / "retention_level.sp"
-    names = ["vret_v", "hdr_gate_drop_mv", "cell_state_failures", "gmin_shift_mv"]
+    names = ["vret_v", "hdr_gate_drop_mv", "gmin_shift_mv"]
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     replace = []
-    if os.environ.get("SIGNOFF_SEED"):
+    if sample:
         names.remove("gmin_shift_mv")
-        replace.append((GMIN_SHIFT_BLOCK, ""))
+        replace += [(GMIN_SHIFT_BLOCK, ""), (QUIET_RELEASE, "tran 1n 1n 0 1n")]
     write_deck(ROOT / "benches" / "retention_level.sp", level_deck, header, netlist, replace)
     level = measure.printed_figures(run_deck("retention", level_deck, folder), names)
-    measure.print_figures(level.items())
-    if level["cell_state_failures"] != 0:
-        raise measure.MeasureError(f"{int(level['cell_state_failures'])} cells lose their state at the retention level")
+
+    # count cells out of state, at the held point or after the release
+    table = measure.load_raw(folder / "retention_level.raw")
+    if sample:
+        failures, _, missing = measure.cell_state_failures(table, 0.0)
+    else:
+        release = measure.released_states(table)
+        failures, missing = release.failures, release.missing
+        level["release_gap_min_v"] = release.gap_min
+        level["release_drift_mv"] = None if release.drift is None else release.drift * 1000
+    level["cell_state_failures"] = failures
+    measure.print_figures((name, value) for name, value in level.items() if value is not None)
+    if failures:
+        absent = f"; {table.path} has no column {', '.join(missing)}" if missing else ""
+        raise measure.MeasureError(f"{failures} cells lose their state at the retention level{absent}")
 
     # butterfly of one cell at that level
     butterfly_deck = folder / "butterfly.sp"

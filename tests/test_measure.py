@@ -668,6 +668,68 @@ def test_cell_states_without_supply_fail_every_cell(tmp_path):
     assert measure.cell_state_failures(table, 5e-9) == (256, None, ["vvdd"])
 
 
+def quiet_columns(level, closed=(), missing=()):
+    """The array columns of array_columns over a quiet transient to QUIET_STOP, every node still."""
+    columns = array_columns(level, closed=closed, missing=missing)
+    times = [0.0, 1e-9, 0.5 * measure.QUIET_STOP, 0.75 * measure.QUIET_STOP, measure.QUIET_STOP]
+    return {"time": times} | {name: [values[0]] * len(times) for name, values in columns.items() if name != "time"}
+
+
+def test_release_passes_cells_that_stay(tmp_path):
+    table = measure.load_raw(raw_file(tmp_path / "a.raw", quiet_columns(1.2)))
+    release = measure.released_states(table)
+    assert (release.failures, release.missing) == (0, [])
+    assert release.level == pytest.approx(1.2)
+    assert release.gap_min == pytest.approx(1.2)
+    assert release.drift == pytest.approx(0.0)
+
+
+def test_release_counts_cells_that_fall_after_the_held_point(tmp_path):
+    # both nodes of the cell meet at the end, and another closes already at 1 ns
+    columns = quiet_columns(1.2)
+    columns["v(xdut.xcore.xr5_xc6_q)"][-1] = 0.6
+    columns["v(xdut.xcore.xr5_xc6_qb)"][-1] = 0.6
+    columns["v(xdut.xcore.xr1_xc2_q)"][1:] = [0.6] * 4
+    columns["v(xdut.xcore.xr1_xc2_qb)"][1:] = [0.6] * 4
+    release = measure.released_states(measure.load_raw(raw_file(tmp_path / "a.raw", columns)))
+    assert release.failures == 2
+    assert release.gap_min == pytest.approx(0.0)
+
+
+def test_release_counts_cells_that_still_move(tmp_path):
+    # a low node that rises by QUIET_SETTLE in the second half fails the cell despite its wide gap
+    columns = quiet_columns(1.2)
+    columns["v(xdut.xcore.xr3_xc3_q)"][-1] = measure.QUIET_SETTLE
+    columns["v(xdut.xcore.xr4_xc4_q)"][-1] = 0.9 * measure.QUIET_SETTLE
+    release = measure.released_states(measure.load_raw(raw_file(tmp_path / "a.raw", columns)))
+    assert release.failures == 1
+    assert release.drift == pytest.approx(measure.QUIET_SETTLE)
+
+
+def test_release_fails_every_cell_when_the_supply_moves(tmp_path):
+    columns = quiet_columns(1.2)
+    columns["v(xdut.xcore.vvdd)"][2] = 1.2 - measure.QUIET_SETTLE
+    release = measure.released_states(measure.load_raw(raw_file(tmp_path / "a.raw", columns)))
+    assert release.failures == 256
+
+
+def test_release_counts_missing_cells_and_supply(tmp_path):
+    columns = quiet_columns(1.2, missing=((2, 2),))
+    release = measure.released_states(measure.load_raw(raw_file(tmp_path / "a.raw", columns)))
+    assert (release.failures, release.missing) == (1, ["xr2_xc2_q", "xr2_xc2_qb"])
+    del columns["v(xdut.xcore.vvdd)"]
+    release = measure.released_states(measure.load_raw(raw_file(tmp_path / "b.raw", columns)))
+    assert (release.failures, release.level, release.missing) == (256, None, ["vvdd"])
+
+
+@pytest.mark.parametrize("stop", [10e-9, 1e-3, 0.99 * measure.QUIET_STOP])
+def test_release_rejects_a_short_transient(tmp_path, stop):
+    columns = quiet_columns(1.2)
+    columns["time"] = [0.0, stop / 4, stop / 2, 0.75 * stop, stop]
+    with pytest.raises(MeasureError, match="not from 0 to"):
+        measure.released_states(measure.load_raw(raw_file(tmp_path / "a.raw", columns)))
+
+
 def test_leakage_post_script(tmp_path):
     raw_file(tmp_path / "leakage.raw", array_columns(1.25, closed=((4, 5),)))
     result, values = run_post("post_leakage.py", tmp_path)
@@ -682,16 +744,18 @@ def test_leakage_post_script_fails_without_raw_file(tmp_path):
     assert "cannot read" in result.stderr
 
 
-def test_retention_sample_deck_leaves_out_the_gmin_shift(tmp_path):
+def test_retention_sample_deck_leaves_out_the_gmin_shift_and_the_release(tmp_path):
     import retention
 
     source = ROOT / "benches/retention_level.sp"
     sample = tmp_path / "sample.sp"
-    retention.write_deck(source, sample, "h", "n", [(retention.GMIN_SHIFT_BLOCK, "")])
+    retention.write_deck(source, sample, "h", "n",
+                         [(retention.GMIN_SHIFT_BLOCK, ""), (retention.QUIET_RELEASE, "tran 1n 1n 0 1n")])
     text = sample.read_text()
     assert "gmin=1e-17" not in text and "gmin_shift_mv" not in text
+    assert "$quiet_stop_s" not in text and "\ntran 1n 1n 0 1n\nwrite retention_level.raw\n" in text
     assert 'echo "vret_v = $&vret"' in text and text.rstrip().endswith(".endc\n.end")
-    assert "gmin=1e-17" in source.read_text()
+    assert "gmin=1e-17" in source.read_text() and "$quiet_stop_s" in source.read_text()
 
 
 def test_retention_sample_deck_fails_without_the_gmin_block(tmp_path):
