@@ -92,6 +92,53 @@ Clamp fault drawn in the layout, and a leakage bench that needed the schematic's
 
 The fault ``clamp_wire`` now patches ``layout/core.tcl``: the clamp's drain strap runs up to the VDDA rail, so metal ties VVDD to VDDA beside the clamp. In a ``signoff sim`` run of the leakage bench at ff on a patched copy the run stopped again with "Timestep too small" at its first time point. Cause: the short makes the drawn core differ from its schematic, and signoff then leaves the extracted nets with names taken from their place in the drawing (``net_8_225_15_26``) instead of the schematic's (``xr0_xc0_q``). The bench's 256 cell holds then sat on nodes that nothing else touched, and each was released to a zero conductance, which left the matrix singular. Fix: each hold keeps 1e-18 S after its release (1.3 aA at the retention level, against the array's nanoamperes at ff), and the leakage bench writes its saved nodes to an ascii raw file from which ``benches/post_leakage.py`` counts the cell states, counting a cell whose nodes are not in the netlist as a failure, and every cell when VVDD is not. The next run of the patched copy at ff gave a figure: 150532 % retention leakage and 256 cell-state failures, so the fault is caught by ``retention_leakage``. Tests: ``tests/test_measure.py`` (raw file reader, cell-state count with missing nodes, the post script), and the ``clamp_wire`` fault in ``signoff/persist8t.toml``.
 
+Retention checks that could not fail
+------------------------------------
+
+Row ``retention_cell_states`` counted the cells whose nodes were less than half of VVDD apart at the held operating point and 10 ns after the release of the holds. The holds force every cell's state at time 0, and at ss the whole sleeping array leaks about 6 pA, about 23 fA a cell, so a storage node without a second stable state moves by microvolts in 10 ns. The row would therefore have passed a cell that cannot hold, and only the hold SNM rows stood behind the retention of data.
+
+This was shown on two bit cells of the schematic on the kit's ss models at 0 C, held as the benches hold them, in a plain ngspice deck (``tests/test_retention_release.py``). With the cell and its n-well at 50 mV, both cells kept a gap of 50 mV through a 10 ns release, so the old count passed them. After a release of 100 s their nodes were 34 uV apart. The low node rose by 6 mV in the first 1.3 ms and the nodes met after about 0.2 s, so even a release of 1 ms would have passed them. With the n-well on VDD (1.62 V), as in the array, the same 50 mV cells held a gap of 109 mV, because the n-well's junction leakage then holds the high node at 133 mV. The test therefore supplies the n-well at 50 mV too.
+
+Fix: the retention deck now releases the holds for a quiet transient of 100 s with no step limit, and ``benches/retention.py`` counts from its raw file. A cell fails when its nodes are less than half of VVDD apart at the held point or at the end, or when one of them moves by 10 mV or more in the second half, and every cell fails when VVDD moves that much. Once nothing moves, ngspice's truncation error caps the step near 2.6 s, so the transient takes 77 time points. The bench prints the smallest gap at the end (``release_gap_min_v``) and the largest move in the second half (``release_drift_mv``). The mismatch samples still count at the held point alone, because the row is judged on the run without mismatch. The wake and leakage rows look at the held states within 200 ns of the hold, so they still confirm only that the bench holds the intended pattern.
+
+The figures below come from ``signoff sim`` of the retention bench, one run at a time, on the extracted core in the schematic periphery, run without mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VVDD (V)
+     - Smallest gap at 100 s (V)
+     - Largest move in the second half (mV)
+     - Cells out of state
+   * - tt
+     - 1.2777
+     - 1.2777
+     - 0.021
+     - 0
+   * - ss
+     - 1.2208
+     - 1.2208
+     - 1.676
+     - 0
+   * - ff
+     - 1.2851
+     - 1.2851
+     - 0.0001
+     - 0
+   * - sf
+     - 1.0087
+     - 1.0087
+     - 0.048
+     - 0
+   * - fs
+     - 0.9110
+     - 0.9110
+     - 0.00003
+     - 0
+
+At ss VVDD wanders by up to 1.7 mV in the quiet transient, within the solver's voltage tolerance of about 1.2 mV a step. The release costs 1.7 s of ngspice CPU in the run without mismatch at ss (15.6 s against 13.9 s at the commit "Keep only the cell comments that explain a hazard or an unusual size") and 2.1 s at ff (19.9 s against 17.8 s), with the two runs of each pair side by side. The whole bench at one corner, 31 runs one at a time, took 494 s at ss (467 s before) and 441 s at ff (593 s before), with other simulations sharing the machine, so those totals move with the load more than with the release.
+
 CI time of the function bench
 -----------------------------
 

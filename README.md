@@ -113,9 +113,9 @@ The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Mag
 
 ## Benches
 
-Every deck in `benches/` is short and includes the macro fixture `benches/macro.sp` (macro, supplies, output loads). Stimuli and held cell states are generated from cycle lists by `benches/gen_decks.py` into `build/benches/`, and each deck keeps its measurement in its own `.control` block or in a post script built on `benches/measure.py`. The retention bench is a command (`benches/retention.py`) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state, and counts the cells that lose their state in 10 ns after the release. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
+Every deck in `benches/` is short and includes the macro fixture `benches/macro.sp` (macro, supplies, output loads). Stimuli and held cell states are generated from cycle lists by `benches/gen_decks.py` into `build/benches/`, and each deck keeps its measurement in its own `.control` block or in a post script built on `benches/measure.py`. The retention bench is a command (`benches/retention.py`) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state. It then releases the holds for a quiet transient of 100 s and counts the cells whose nodes end less than half of VVDD apart or still move by 10 mV in its second half. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
 
-The largest transient step is 1 ns. Against a 100 ps step, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in `signoff sim` runs on the extracted core. ngspice lowers the truncation tolerance `trtol` from 7 to 1 for the whole circuit when it holds an XSPICE device, here the sequencer's `d_cosim` model and its bridges. The wake, power, leakage and RBL margin benches set it back to 7 (`set xtrtol=7`), where their figures moved by 0.6 % or less in `signoff sim` runs on the extracted core: the first correct read after wake from 68.969 ns to 69.000 ns at ss, power from 0.16098 mW to 0.16195 mW at tt, the leakage ratio from 5.27709 % to 5.27705 % at ff, and the RBL margin not at all (921.274 mV at ff). The function and read access benches keep 1, because there the figures moved by more than 1 %: the precharge order margin at tt from 0.1209 ns to 0.1197 ns with `xtrtol=2`, and the read access at ss, 0 C from 1.4766 ns to 1.5139 ns with `xtrtol=7`. The function, wake and power benches also skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (`option bypass=1`): the order margin at tt moved from 0.120944 ns to 0.120923 ns and a plain function run took 1142 s against 1300 s without it, each beside one other run, the first correct read after wake stayed at 69.013 ns at ss, and the power moved from 0.16195 mW to 0.16160 mW at tt. The wake bench rewrites two words before its second sleep, the last in the cycle that enters sleep, and reads three back, and the RBL margin bench starts from held cell states instead of 16 writes, which gave the same margins (921.27 mV at ff, 899.63 mV at sf). A mismatch sample of the retention bench leaves out the level deck's second operating point at the lower gmin, since the `retention_gmin` row is judged on the run without mismatch at each corner, and both operating points go straight to gmin stepping (`noopiter`), because plain Newton never reached them in 100 iterations.
+The largest transient step is 1 ns, except in the retention bench's quiet transient, which has no step limit. Against a 100 ps step, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in `signoff sim` runs on the extracted core. ngspice lowers the truncation tolerance `trtol` from 7 to 1 for the whole circuit when it holds an XSPICE device, here the sequencer's `d_cosim` model and its bridges. The wake, power, leakage and RBL margin benches set it back to 7 (`set xtrtol=7`), where their figures moved by 0.6 % or less in `signoff sim` runs on the extracted core: the first correct read after wake from 68.969 ns to 69.000 ns at ss, power from 0.16098 mW to 0.16195 mW at tt, the leakage ratio from 5.27709 % to 5.27705 % at ff, and the RBL margin not at all (921.274 mV at ff). The function and read access benches keep 1, because there the figures moved by more than 1 %: the precharge order margin at tt from 0.1209 ns to 0.1197 ns with `xtrtol=2`, and the read access at ss, 0 C from 1.4766 ns to 1.5139 ns with `xtrtol=7`. The function, wake and power benches also skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (`option bypass=1`): the order margin at tt moved from 0.120944 ns to 0.120923 ns and a plain function run took 1142 s against 1300 s without it, each beside one other run, the first correct read after wake stayed at 69.013 ns at ss, and the power moved from 0.16195 mW to 0.16160 mW at tt. The wake bench rewrites two words before its second sleep, the last in the cycle that enters sleep, and reads three back, and the RBL margin bench starts from held cell states instead of 16 writes, which gave the same margins (921.27 mV at ff, 899.63 mV at sf). A mismatch sample of the retention bench leaves out the level deck's quiet transient and its second operating point at the lower gmin, and counts the cell states at the held operating point alone, since the `retention_cell_states` and `retention_gmin` rows are judged on the run without mismatch at each corner, and both operating points go straight to gmin stepping (`noopiter`), because plain Newton never reached them in 100 iterations.
 
 ## Sequencer as logic
 
