@@ -10,7 +10,7 @@ Every deck includes the macro fixture ``benches/macro.sp``, which holds the macr
 
 The decks reach the cells by the extracted core's flat node names (``xdut.xcore.xr0_xc0_q``). Those names exist only in the extracted netlist, so the macro benches do not run with ``--schematic``.
 
-The retention bench is a command (``benches/retention.py``) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state, and counts the cells that have lost their state 10 ns after the release. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
+The retention bench is a command (``benches/retention.py``) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state. It then releases the holds for a quiet transient of 100 s with no step limit, and counts the cells whose nodes end less than half of VVDD apart or still move by 10 mV in its second half. A mismatch sample counts the cell states at the held operating point alone, because row ``retention_cell_states`` is judged on the run without mismatch. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
 
 Sequencer testbenches and flow
 ------------------------------
