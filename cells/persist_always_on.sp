@@ -12,14 +12,14 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.122 as=0.122 pd
 .subckt persist_always_on bl_on out_en switch_off vddp release clamp park release_n isolate vdd vss
 
 * entry delay
-* Three L = 1 um stages hold release for about 2 ns at ss after bl_on falls, so a write whose
+* Three L = 1 um stages hold release for about 2.5 ns at ss after bl_on falls, so a write whose
 * word line is still falling at the entry edge ends before the bit lines park.
 xentry1 bl_on entry1 vdd vss persist_always_on_delay length=1
 xentry2 entry1 entry2 vdd vss persist_always_on_delay length=1
 xentry_n entry2 entry_n vdd vss persist_always_on_delay length=1
 
 * wake delay
-* Five L = 2 um stages hold release for about 13 ns at ss after bl_on rises, so VDDP and the
+* Five L = 2 um stages hold release for about 12.5 ns at ss after bl_on rises, so VDDP and the
 * switched logic have settled before the clamps open, well inside the two-cycle wake count.
 * The delay depends on VDD alone, never on VDDP.
 xwake1 bl_on wake1 vdd vss persist_always_on_delay length=2
@@ -89,7 +89,8 @@ xisolate_n isolate out_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 xisolate_p isolate out_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * pull VDDP down while the switch is open
-* 1 um discharges the switched domain in about 100 ns at ss, so it never idles half powered
+* 1 um takes VDDP below 10 % of VDD about 6 ns after release falls at ss (wake bench), so the
+* switched domain never idles half powered
 xvddp_down vddp switch_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * wire loads, 0.2 fF/um
