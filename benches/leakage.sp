@@ -46,15 +46,9 @@ echo "macro_sleep_na = $&macro_sleep_na"
 echo "macro_standby_na = $&macro_standby_na"
 echo "macro_ratio_pct = $&macro_ratio"
 
-* time from sleep entry in standby until VVDD is within 10 mV of its level at the retention point
-let vret_window = v(xdut.xcore.vvdd)[0]
-let settle_level = vret_window + 0.01
-meas tran vvdd_settled when v(xdut.xcore.vvdd)=$&settle_level fall=1 td={$entry_ns}n
-let settle_us = (vvdd_settled - {$entry_ns} * 1e-9) * 1e6
-echo "settle_us = $&settle_us"
-
-* the cell states at the end of retention are counted by the post script from this file,
-* which holds only the saved nodes that the netlist has
+* the cell states at the end of retention and the time that VVDD takes to settle after the entry
+* are measured by the post script from this file, which holds only the saved nodes that the
+* netlist has
 set filetype=ascii
 write leakage.raw
 .endc

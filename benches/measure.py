@@ -198,6 +198,17 @@ class Release:
     missing: list
 
 
+def settle_time(table, name, start, level):
+    """Time from start until a node first falls to a level; 0 when it is already there at start."""
+    if table.value(name, start) <= level:
+        return 0.0
+    times, directions = table.crossings(name, level, start)
+    falls = times[directions < 0]
+    if not falls.size:
+        raise MeasureError(f"{table.path}: {name} never falls to {level:.4g} V after {start:.4g} s")
+    return float(falls[0] - start)
+
+
 def released_states(table, words=WORDS, bits=WORD_BITS, supply="vvdd"):
     """Cell states at the held operating point and at the end of the quiet transient after the release.
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Retention level and cell states at the end of the leakage bench's retention window
+# Retention level and cell states at the end of the leakage bench's retention window, and the time
+# that VVDD takes after the sleep entry to come within 10 mV of its level at the retention point
 
 import os
 import re
@@ -11,15 +12,18 @@ import measure
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def retention_end():
-    """The end of the retention window, from the bench's generated stimulus."""
+SETTLE_BAND = 0.01
+
+
+def stimulus_time(name):
+    """A time of the bench's generated stimulus, in seconds."""
     path = ROOT / "build" / "benches" / "leakage_inputs.sp"
     try:
-        found = re.findall(r"^\.param retention_end_ns=(\S+)$", path.read_text(), re.MULTILINE)
+        found = re.findall(rf"^\.param {name}=(\S+)$", path.read_text(), re.MULTILINE)
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error.strerror or error}") from None
     if len(found) != 1:
-        raise measure.MeasureError(f"{path} sets retention_end_ns {len(found)} times, not once")
+        raise measure.MeasureError(f"{path} sets {name} {len(found)} times, not once")
     return float(found[0]) * measure.NS
 
 
@@ -28,7 +32,7 @@ with measure.reported_failures("post_leakage"):
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
     table = measure.load_raw(Path(folder) / "leakage.raw")
-    failures, level, missing = measure.cell_state_failures(table, retention_end())
+    failures, level, missing = measure.cell_state_failures(table, stimulus_time("retention_end_ns"))
     if missing:
         # Without the nodes the check cannot see the cells, so each such cell counts as a failure.
         print(f"post_leakage: {len(missing)} cell or supply nodes are not in the netlist, "
@@ -36,4 +40,11 @@ with measure.reported_failures("post_leakage"):
     figures = [("cell_state_failures", failures)]
     if level is not None:
         figures.insert(0, ("vret_v", level))
+        # VVDD starts at its level at the retention point; a VVDD that is already within the band at
+        # the entry (a clamp shorted to VDDA) has settled at once
+        entry = stimulus_time("entry_ns")
+        settle = measure.settle_time(table, "vvdd", entry, table.value("vvdd", 0.0) + SETTLE_BAND)
+        figures.append(("settle_us", settle * 1e6))
+    else:
+        print("post_leakage: VVDD is not in the netlist, so its settle time is not measured", file=sys.stderr)
     measure.print_figures(figures)

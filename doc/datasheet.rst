@@ -85,7 +85,7 @@ Sleep and wake
 
 You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, clamps the word lines and turns the header off, all on that one edge. A few nanoseconds later the bit lines park and the periphery's supply (VDDP) is switched off and pulled to VSS (see "Periphery in sleep" for the sequence). A write in the cycle that enters sleep is kept. A read issued while SLEEP is 1 returns 0, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
 
-In sleep, VVDD decays from VDD to the clamp's retention level. The decay takes longer at the cold corners, because there the array leaks least.
+In sleep, VVDD decays from VDD to the clamp's retention level. The time that the decay takes is given at each corner in "Sleep current"; it is longest at sf, 0.91 ms.
 
 You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge.
 
@@ -102,6 +102,128 @@ Reset (RST_N = 0) puts the sequencer in the retention state. Give RST_N a fallin
 .. figure:: wake_ss.png
 
    Wake at ss, 1.62 V, 0 C: CLK, SLEEP, VVDD, READY and Q[0] (extracted core, schematic periphery).
+
+Sleep current
+-------------
+
+The table gives the current of the whole macro (VDD and VDDA together, without the bench's sources and output loads) in sleep and in standby at each corner, split into the array (VDDA) and the periphery (VDD, which feeds the periphery switch and the always-on cells). Each current is the average over the last 20 ns of a retention window that starts from the retention operating point, and of a standby window with the clock stopped after the wake. The settle time is the time from the sleep entry edge, in a transient that enters sleep from standby and then sleeps for 100 ms with the clock stopped, until VVDD is within 10 mV of its retention level. The current falls to its sleep value only once VVDD has settled. All figures come from the leakage bench in the ``.ci/run`` of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" (extracted core, schematic periphery).
+
+.. list-table:: Sleep and standby current of the macro
+   :header-rows: 1
+
+   * - Corner
+     - Array in sleep, nA
+     - Periphery in sleep, nA
+     - Macro in sleep, nA
+     - Array in standby, nA
+     - Periphery in standby, nA
+     - Macro in standby, nA
+     - Sleep over standby, %
+     - Retention level, V
+     - VVDD settle time, us
+   * - ff, 1.98 V, 70 C
+     - 26.58
+     - 0.397
+     - 26.98
+     - 503.7
+     - 5,465
+     - 5,966
+     - 0.45
+     - 1.285
+     - 20.0
+   * - fs, 1.62 V, 70 C
+     - 42.10
+     - 0.123
+     - 42.23
+     - 658.0
+     - 1,341
+     - 1,999
+     - 2.11
+     - 0.911
+     - 11.7
+   * - tt, 1.80 V, 27 C
+     - 0.161
+     - 0.0148
+     - 0.176
+     - 3.75
+     - 39.6
+     - 43.4
+     - 0.41
+     - 1.278
+     - 147
+   * - sf, 1.62 V, 0 C
+     - 0.0241
+     - 0.00545
+     - 0.0296
+     - 0.144
+     - 0.738
+     - 0.844
+     - 3.50
+     - 1.009
+     - 908
+   * - ss, 1.62 V, 0 C
+     - 0.00695
+     - 0.00293
+     - 0.00988
+     - 0.173
+     - 0.635
+     - 0.808
+     - 1.22
+     - 1.220
+     - 27.4
+
+VVDD took longest to settle at sf, 0.91 ms: a sleep shorter than that saves less than the table's sleep current. The settle time does not follow the order of the standby currents (ss settled in 27 us, tt in 147 us); the bench gives the time only and does not separate what discharges VVDD.
+
+Periphery switch and wake
+-------------------------
+
+The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the same CI run (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The inrush is the peak of the VDD and VDDA current together on wake. The droop is that peak times 1 ohm of supply resistance, computed from the peak, with no decoupling, not simulated with a series resistor.
+
+.. list-table:: Wake figures at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Wake request to first correct read, ns
+     - Release delay, ns
+     - Release to READY, ns
+     - Highest word line in sleep, mV
+     - Inrush peak, mA
+     - Droop through 1 ohm, mV
+   * - ff, 1.98 V, 70 C
+     - 68.27
+     - 6.51
+     - 33.5
+     - 22.4
+     - 5.45
+     - 5.4
+   * - fs, 1.62 V, 70 C
+     - 68.83
+     - 10.80
+     - 29.2
+     - 18.7
+     - 3.19
+     - 3.2
+   * - tt, 1.80 V, 27 C
+     - 68.53
+     - 8.51
+     - 31.5
+     - 24.1
+     - 4.04
+     - 4.0
+   * - sf, 1.62 V, 0 C
+     - 68.74
+     - 11.83
+     - 28.2
+     - 14.7
+     - 3.13
+     - 3.1
+   * - ss, 1.62 V, 0 C
+     - 69.05
+     - 12.66
+     - 27.3
+     - 13.7
+     - 2.85
+     - 2.8
 
 Retention
 ---------

@@ -166,3 +166,8 @@ Leakage bench with a 100 ms sleep
 ---------------------------------
 
 The time that VVDD needs after sleep entry to come within 10 mV of its retention level is measured in the leakage bench, in a last phase that enters sleep from standby and stops the clock for 100 ms. A largest step of 1 ns would need 10^8 steps, so the transient's largest step became 1 ms. In the first ``signoff sim`` run at ss the averages over the 20 ns windows of retention and standby then read 0, because no time point fell inside them. A source that drives nothing now sets a time point every nanosecond up to the entry. With points only inside the two windows the run at ss read a standby current of -56 nA from VDD and a ratio of 0.008 %, the trapezoidal rule ringing after the long steps of the clocked wake, so the grid covers the whole clocked part. At ff the array's ratio is then 5.2775 % against 5.27709 % with the old 1 ns step. The bench takes about 6 minutes a corner (5.6 at ss, 6.0 at ff) against about 2 before, and it now runs at every corner for row ``macro_sleep_current``.
+
+Leakage bench without a settle crossing
+---------------------------------------
+
+The leakage bench first measured the VVDD settle time in its control block, with a ``meas ... when`` on ``v(xdut.xcore.vvdd)`` falling to 10 mV above its level at the retention point. In the CI run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates", the planted fault ``clamp_wire`` gave no leakage figure at ff: the measure found no crossing, and signoff failed the row for a run without a value, not for the leakage that the fault causes. The short ties VVDD to VDDA, so the extracted core has no net of that name, and a VVDD held at the supply never falls. Fix: ``benches/post_leakage.py`` takes the settle time from the raw file, gives 0 when VVDD is already within the band at the entry, fails the run when VVDD never reaches it, and leaves the figure out with a note when the netlist has no VVDD (the cell-state count then fails every cell). In ``signoff sim`` runs of the leakage bench, the patched copy at ff gave 99.82 % retention leakage (row ``retention_leakage`` missed) and 256 cell-state failures, and the clean tree gave the same figures as the CI run at tt (settle 147.25 us) and at sf (907.89 us). Tests: ``tests/test_measure.py`` (settle time from the raw file, 0 at the level, a VVDD that never settles, no VVDD).

@@ -43,7 +43,7 @@ The Makefile sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which puts ngspice'
 Bench times
 -----------
 
-The ``.ci/run`` of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 2107 s (35.1 minutes) of ``make test`` on 8 cores. Of that, the spec check of ``signoff/persist8t.toml`` took 1884 s and its four planted faults 216 s. The bench times that it printed are given below. Each is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. The retention and model benches also print the CPU time of their ngspice runs, which the CI log sums.
+The ``.ci/run`` of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" took 3265 s (54.4 minutes) of ``make test`` on 8 cores. Of that, the spec check of ``signoff/persist8t.toml`` took 1823 s and its five planted faults 1428 s. The bench times that it printed are given below. Each is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. The retention and model benches also print the CPU time of their ngspice runs, which the CI log sums.
 
 .. list-table:: Bench times in the CI run
    :header-rows: 1
@@ -55,49 +55,49 @@ The ``.ci/run`` of the commit "Add the timed model with its parameter bench, the
      - Longest run, minutes
    * - function
      - 5
-     - 118.7
+     - 101.9
      -
-     - 24.5
+     - 20.8
    * - retention
      - 155
-     - 41.3
-     - 39.5
+     - 39.1
+     - 37.5
      - 0.4
    * - wake
      - 5
-     - 36.5
+     - 28.2
      -
-     - 7.8
+     - 6.0
+   * - leakage
+     - 5
+     - 23.2
+     -
+     - 4.9
    * - model
      - 5
-     - 19.0
-     - 18.8
-     - 4.0
+     - 17.3
+     - 17.1
+     - 3.7
    * - read_access
      - 2
-     - 11.4
+     - 10.4
      -
-     - 5.7
+     - 5.3
    * - power
      - 1
-     - 4.3
+     - 4.2
      -
-     - 4.3
+     - 4.2
    * - rbl_margin
      - 2
-     - 4.3
+     - 3.8
      -
-     - 2.4
-   * - leakage
-     - 1
-     - 2.3
-     -
-     - 2.3
+     - 2.0
    * - flow
      - 1
-     - 1.2
+     - 1.1
      -
-     - 1.2
+     - 1.1
    * - write_margin
      - 5
      - 0.1
@@ -110,11 +110,43 @@ The ``.ci/run`` of the commit "Add the timed model with its parameter bench, the
      - 0.0
    * - core_leakage (core configuration)
      - 1
-     - 1.7
+     - 1.4
      -
-     - 1.7
+     - 1.4
 
-The run misses the 30-minute aim of the specification, and the aim stands in ``signoff/pending``. The benches need about 240 minutes of run time, which is 30 minutes on eight cores before the faults start. The five function runs alone need about 110 CPU minutes at the truncation tolerance that their order margin needs. Each function run is bound by its own device evaluation rather than by the other runs. Two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench". Two earlier CI runs, before the model, sequencer and flow benches were added, took 29.6 and 31.0 minutes of ``make test``.
+The printed sums add up to 229.3 run-minutes for ``signoff/persist8t.toml`` and 1.4 for ``signoff/persist8t_core.toml``. ``.ci/run`` printed no times for the planted faults. Taken from the same file times in the faults' run folders of that CI run, they add up to 42.0 run-minutes:
+
+.. list-table:: Fault run times in the CI run, from the run folders
+   :header-rows: 1
+
+   * - Fault and the runs that it repeats
+     - Runs
+     - Run minutes
+     - Longest run, minutes
+   * - switch_minimum_length: leakage at every corner
+     - 5
+     - 32.7
+     - 9.7
+   * - clamp_wire: leakage at ff
+     - 1
+     - 4.9
+     - 4.9
+   * - clamp_wire_model: model at ff
+     - 1
+     - 2.8
+     - 2.8
+   * - keeper_missing: rbl_margin at sf
+     - 1
+     - 1.6
+     - 1.6
+   * - wake_cycles_zero: sequencer
+     - 1
+     - 0.0
+     - 0.0
+
+With its faults, ``signoff/persist8t.toml`` therefore needed about 271 run-minutes, against the budget of 110 run-minutes a configuration and 10 minutes a run; the function runs (20.8 minutes) and the fault's leakage runs at sf and ss (9.7 and 8.5 minutes) came closest to or over the limit a run. Both stand in ``signoff/pending`` (``ci_run_budget``), and the CPU issue that follows the periphery one is to halve them.
+
+The run misses the 30-minute aim of the specification, and the aim stands in ``signoff/pending``. The five function runs alone need about 100 run-minutes at the truncation tolerance that their order margin needs. Each function run is bound by its own device evaluation rather than by the other runs. Two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench". Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
 
 Simulator settings
 ------------------

@@ -1,6 +1,7 @@
 # Bench measure tests
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -788,11 +789,64 @@ def test_release_rejects_a_short_transient(tmp_path, stop):
         measure.released_states(measure.load_raw(raw_file(tmp_path / "a.raw", columns)))
 
 
+def leakage_entry():
+    """The sleep entry of the leakage bench's generated stimulus, in seconds."""
+    text = (ROOT / "build/benches/leakage_inputs.sp").read_text()
+    return float(re.search(r"^\.param entry_ns=(\S+)$", text, re.MULTILINE).group(1)) * measure.NS
+
+
+def leakage_columns(level, entry_level, settled_after):
+    """array_columns with VVDD at entry_level at the entry, falling linearly to the level."""
+    columns = array_columns(level)
+    entry = leakage_entry()
+    # VVDD holds its level past the end of the retention window, at 200 ns
+    times = [0.0, 10e-9, 250e-9, entry, entry + settled_after, entry + 2 * settled_after]
+    columns = {name: [values[0]] * len(times) for name, values in columns.items()}
+    columns["time"] = times
+    columns["v(xdut.xcore.vvdd)"] = [level, level, level, entry_level, level, level]
+    return columns
+
+
 def test_leakage_post_script(tmp_path):
+    raw_file(tmp_path / "leakage.raw", leakage_columns(1.25, 1.8, 100e-6))
+    result, values = run_post("post_leakage.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # VVDD falls from 1.8 V to 1.25 V in 100 us, so it reaches 1.26 V after 98.18 us
+    assert values == pytest.approx({"vret_v": 1.25, "cell_state_failures": 0, "settle_us": 100 * 0.54 / 0.55})
+
+
+def test_leakage_post_script_counts_closed_cells(tmp_path):
     raw_file(tmp_path / "leakage.raw", array_columns(1.25, closed=((4, 5),)))
     result, values = run_post("post_leakage.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert values == pytest.approx({"vret_v": 1.25, "cell_state_failures": 1})
+    assert values["cell_state_failures"] == 1
+
+
+def test_leakage_settle_is_zero_when_vvdd_starts_at_its_level(tmp_path):
+    # a clamp shorted to VDDA holds VVDD at the supply in retention and in standby alike
+    raw_file(tmp_path / "leakage.raw", leakage_columns(1.98, 1.98, 100e-6))
+    result, values = run_post("post_leakage.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values["settle_us"] == 0
+
+
+def test_leakage_settle_fails_when_vvdd_never_settles(tmp_path):
+    columns = leakage_columns(1.25, 1.8, 100e-6)
+    columns["v(xdut.xcore.vvdd)"][-2:] = [1.5, 1.4]
+    raw_file(tmp_path / "leakage.raw", columns)
+    result, values = run_post("post_leakage.py", tmp_path)
+    assert result.returncode == 1
+    assert "never falls" in result.stderr
+
+
+def test_leakage_post_script_without_vvdd(tmp_path):
+    columns = leakage_columns(1.25, 1.8, 100e-6)
+    del columns["v(xdut.xcore.vvdd)"]
+    raw_file(tmp_path / "leakage.raw", columns)
+    result, values = run_post("post_leakage.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values == {"cell_state_failures": 256}
+    assert "settle time is not measured" in result.stderr
 
 
 def test_leakage_post_script_fails_without_raw_file(tmp_path):
