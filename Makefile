@@ -10,7 +10,7 @@ JOBS ?= 8
 # glibc's malloc puts ngspice's device data on transparent huge pages: beside two other runs a
 # leakage run took 114 s instead of 130 s, with the same figures
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
-INCLUDES := function_inputs read_access_inputs model_read_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
+INCLUDES := function_inputs order_inputs read_access_inputs model_read_inputs power_inputs wake_inputs leakage_inputs rbl_margin_inputs \
 	asleep_inputs states_checkerboard states_zero states_rbl_margin quiet_release cell_nodes
 
 .PHONY: all test measure-test signoff datasheet clean

@@ -12,12 +12,16 @@ persist8t function: checkerboard and inverse on 16 words at 50 MHz
 
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device.
-* This bench keeps trtol at 1: with xtrtol=2, 3 and 7 the precharge order margin at tt moved
-* from 0.1209 ns to 0.1197, 0.1186 and 0.1106 ns, more than 1 %.
+* This bench sets it back to 7, because its figures are bit errors and word line faults: at tt
+* both stayed at 0 with 7802 time points against 15,719 at 1. The precharge order margin moves
+* with trtol (0.1213 ns at 1, 0.1101 ns at 7), so it comes from the order bench at trtol 1.
+set xtrtol=7
 * Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
 * tolerances: at tt the order margin moved from 0.120944 ns to 0.120923 ns, and a run took 1142 s
 * against 1300 s without it.
-option bypass=1
+* A relative tolerance of 2e-3 instead of 1e-3 (3.6 mV at 1.8 V) left both figures at 0 at tt and
+* took 27,544 Newton iterations over 6133 time points, against 34,035 over 7802.
+option bypass=1 reltol=2e-3
 tran 20p {$stop_ns}n 0 1n
 set wr_singlescale
 set wr_vecnames

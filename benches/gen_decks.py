@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Write the stimulus and cell-state include files of the persist8t decks."""
+import math
 import os
 import sys
 
@@ -11,8 +12,11 @@ PERIOD_NS = 20.0
 SETUP_NS = 2.5
 EDGE_NS = 0.1
 WAKE_IDLE_CYCLES = 5
-# sleep after entry from standby in the leakage bench
-SETTLE_NS = 100e6
+# sleep after entry from standby in the leakage bench: VVDD came within 10 mV of its level after
+# 2.3 ms at tt and 25 ms at sf, and was still 116 mV above it after 100 ms at ss
+SETTLE_NS = 10e9
+# time points a decade in that sleep, from 10 ns after the entry to its end
+SLEEP_DECADE_POINTS = 20
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
 INVERSE = [value ^ 0xFFFF for value in CHECKERBOARD]
@@ -161,6 +165,20 @@ def function_inputs():
     return stimulus(cycles)
 
 
+def order_inputs():
+    """The cycles in which the function bench's precharge order margin was least, at every corner.
+
+    In the function runs of the CI run of the commit "State the switch and release timing that the
+    wake bench at ss gave, in place of estimates", the least margin at each corner came from a read
+    of word 15 after a read of word 14 with a write of word 0 next, then from a read of word 0 straight
+    after a write of word 15; the least write margin was 3 % to 5 % larger.
+    """
+    cycles = wake_up()
+    cycles += [write(WORDS - 1, CHECKERBOARD[WORDS - 1]), read(0), read(WORDS - 2), read(WORDS - 1),
+               write(0, INVERSE[0]), Cycle()]
+    return stimulus(cycles)
+
+
 def read_access_inputs():
     ones, zeros = 0xFFFF, 0x0000
     cycles = wake_up() + [write(0, ones), write(WORDS - 1, zeros)]
@@ -218,13 +236,26 @@ def leakage_inputs():
     cycles += [Cycle(sleep=1)]
     entry = Waves(cycles).stop_ns
     cycles += [Cycle(sleep=1, clock=False, length_ns=SETTLE_NS)]
-    # A time point every nanosecond up to the entry, from a source that drives nothing, keeps the
-    # steps of the clocked phases while the long sleep after them takes steps of up to 1 ms.
-    grid = " ".join(f"{time}n 0" for time in range(int(entry) + 1))
+    # Time steps: the clocked and stopped phases before the entry need steps of about 1 ns, as a 1 ns
+    # largest step gave, and the sleep after it steps of up to 100 ms. A 100 MHz sine on 1 pF that
+    # ends 10 ns after the entry holds the steps before it near 1 ns through its truncation error,
+    # and a source that drives nothing adds a time point every nanosecond in the two current
+    # windows and 20 points a decade from 10 ns after the entry to the end of the sleep. Those bound
+    # each step to about 12 % of the time since the entry: with steps of up to 1 ms a single step of
+    # 117 us at tt left cells between their levels.
+    windows = [(retention_end - window - 10, retention_end), (standby_end - window - 10, standby_end)]
+    times = sorted({int(entry)} | {time for start, stop in windows for time in range(int(start), int(stop) + 1)})
+    points = [f"{time}n" for time in times]
+    decades = math.log10(SETTLE_NS / 10)
+    steps = round(decades * SLEEP_DECADE_POINTS)
+    points += [f"{entry + 10 ** (1 + decades * step / steps):.10g}n" for step in range(steps + 1)]
+    grid = " ".join(f"{point} 0" for point in points)
     # currents are averaged over the last 20 ns of retention and of standby
     return stimulus(cycles, retention_from_ns=retention_end - window, retention_end_ns=retention_end,
                     standby_from_ns=standby_end - window, standby_end_ns=standby_end,
-                    entry_ns=entry) + ["", "* time grid", f"vgrid grid 0 pwl({grid})", "rgrid grid 0 1"]
+                    entry_ns=entry) + ["", "* time grid", f"vgrid grid 0 pwl({grid})", "rgrid grid 0 1",
+                                         f"venvelope envelope 0 pwl(0 1 {entry}n 1 {entry + 10}n 0)",
+                                         "btick tick 0 v=sin(6.2832e8*time)*v(envelope)", "ctick tick 0 1p"]
 
 
 # word 0 holds 0, so its read leaves RBL to the keeper; every other word holds 1, so each
@@ -252,6 +283,7 @@ def cell_nodes():
 def main(folder):
     includes = {
         "function_inputs.sp": function_inputs(),
+        "order_inputs.sp": order_inputs(),
         "read_access_inputs.sp": read_access_inputs(),
         "model_read_inputs.sp": model_read_inputs(),
         "power_inputs.sp": power_inputs(),

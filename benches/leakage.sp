@@ -14,9 +14,10 @@ persist8t leakage: array and macro current in retention and in standby
 * here those are the sequencer's digital model and its bridges, so the bench keeps 7:
 * in signoff sim runs at ff the ratio moved from 5.27709 % to 5.27705 %, with fewer time points.
 set xtrtol=7
-* The last phase sleeps for 100 ms with the clock stopped, so the largest step is 1 ms. The inputs'
-* time grid gives the phases before it a point every nanosecond, as a 1 ns largest step did.
-tran 100p {$stop_ns}n 0 1m
+* The last phase sleeps for 10 s with the clock stopped, so the largest step is 100 ms. The inputs'
+* sine and time grid keep the steps of the phases before it near 1 ns, as a 1 ns largest step did,
+* and give the sleep 20 points a decade from 10 ns after the entry.
+tran 100p {$stop_ns}n 0 100m
 
 * array current over the last 20 ns of retention and of standby
 meas tran ret_vdda avg i(vvdda) from={$retention_from_ns}n to={$retention_end_ns}n

@@ -489,7 +489,14 @@ def function_figures(table, vdd):
     yield "bit_errors", sum(read.errors for read in reads)
     yield "reads", len(reads)
     yield "wordline_faults", wordline_faults(table, cycles)
+
+
+def order_figures(table, vdd):
+    cycles = find_cycles(table, vdd)
     yield "order_margin_ns", order_margin(table, vdd, cycles)
+    # the bench starts with every cell held at 0
+    preload = {word: 0 for word in range(WORDS)}
+    yield "bit_errors", sum(read.errors for read in check_reads(table, vdd, cycles, preload))
 
 
 def wake_figures(table, vdd, preload=None):

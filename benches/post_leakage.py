@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Retention level and cell states at the end of the leakage bench's retention window, and the time
-# that VVDD takes after the sleep entry to come within 10 mV of its level at the retention point
+# Retention level and cell states at the end of the leakage bench's retention window and of its
+# sleep after the entry from standby, and the time that VVDD takes after the entry to come within
+# 10 mV of its level at the retention point
 
 import os
 import re
@@ -32,7 +33,10 @@ with measure.reported_failures("post_leakage"):
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
     table = measure.load_raw(Path(folder) / "leakage.raw")
-    failures, level, missing = measure.cell_state_failures(table, stimulus_time("retention_end_ns"))
+    # at the end of the retention window, and at the end of the sleep that follows the entry
+    closed, level, missing = measure.closed_cells(table, stimulus_time("retention_end_ns"))
+    closed_end, _, _ = measure.closed_cells(table, table.time[-1])
+    failures = len(closed | closed_end)
     if missing:
         # Without the nodes the check cannot see the cells, so each such cell counts as a failure.
         print(f"post_leakage: {len(missing)} cell or supply nodes are not in the netlist, "

@@ -189,7 +189,7 @@ Every command is run from the project's root after ``make``. A bench run outside
      - at most 5 ns
      - met
 
-The control block and the row decoder set the precharge order of the function bench (row ``function_precharge_order``), so their shortest bench is ``function``, which was run at the two fast crossings. The order margin was 78 ps at ff, 1.98 V, 0 C, below the 80 ps of the ff corner in the CI run named in the datasheet's figure table, and 121 ps at ff, 1.62 V, 70 C. Each run took about 22 minutes. The two function runs were made at the commit "Keep only the cell comments that explain a hazard or an unusual size". The other runs of the table were recorded with the commits "Record the crossing runs of each block's shortest bench at the specification's supply and temperature ranges" and "Complete the crossings record, and describe the drawn core and the bench layout in the README".
+The control block and the row decoder set the precharge order of the function bench (row ``function_precharge_order``), so their shortest bench is ``function``, which was run at the two fast crossings. The order margin was 78 ps at ff, 1.98 V, 0 C, below the 80 ps of the ff corner in the CI run named in the datasheet's figure table, and 121 ps at ff, 1.62 V, 70 C. Each run took about 22 minutes. The two function runs were made at the commit "Keep only the cell comments that explain a hazard or an unusual size", when the function bench still gave the order margin at trtol 1. That row now comes from the order bench (simulation guide, section "Benches"), and the crossings were not run again with it. The other runs of the table were recorded with the commits "Record the crossing runs of each block's shortest bench at the specification's supply and temperature ranges" and "Complete the crossings record, and describe the drawn core and the bench layout in the README".
 
 Every block kept working and met its rows at the crossings. The retention leakage at sf and 70 C came closest to its limit, 31.2 % against 40 %, because the standby leakage of the array falls to 7.1 nA there while the retention leakage stays at 2.2 nA.
 

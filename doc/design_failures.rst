@@ -171,3 +171,21 @@ Leakage bench without a settle crossing
 ---------------------------------------
 
 The leakage bench first measured the VVDD settle time in its control block, with a ``meas ... when`` on ``v(xdut.xcore.vvdd)`` falling to 10 mV above its level at the retention point. In the CI run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates", the planted fault ``clamp_wire`` gave no leakage figure at ff: the measure found no crossing, and signoff failed the row for a run without a value, not for the leakage that the fault causes. The short ties VVDD to VDDA, so the extracted core has no net of that name, and a VVDD held at the supply never falls. Fix: ``benches/post_leakage.py`` takes the settle time from the raw file, gives 0 when VVDD is already within the band at the entry, fails the run when VVDD never reaches it, and leaves the figure out with a note when the netlist has no VVDD (the cell-state count then fails every cell). In ``signoff sim`` runs of the leakage bench, the patched copy at ff gave 99.82 % retention leakage (row ``retention_leakage`` missed) and 256 cell-state failures, and the clean tree gave the same figures as the CI run at tt (settle 147.25 us) and at sf (907.89 us). Tests: ``tests/test_measure.py`` (settle time from the raw file, 0 at the level, a VVDD that never settles, no VVDD).
+
+Cells lost in one long step of the leakage bench's sleep
+--------------------------------------------------------
+
+In the CI run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates", the leakage bench's 100 ms sleep after the entry from standby took steps of up to 1 ms, and at tt one step went from 37 us to 154 us after the entry. After it, VVDD sat at 0.930 V for the rest of the sleep instead of falling to its level of 1.278 V, the array drew 156 nA from VDDA, and the cells' nodes were as little as 42 mV apart. At ss and sf VVDD fell below its level and came back up within the sleep. The settle times that the bench printed at tt, ss and sf (147, 27 and 908 us) were therefore wrong, and no check saw it, because the cell states were counted only at the end of the retention window, before the entry. Cause: the trapezoidal rule at trtol 7 took steps far longer than the decay of VVDD, and the Newton iteration after the longest step settled on the crowbar state of the cells. Fix: the inputs' time grid now holds 20 points a decade from 10 ns after the entry to the end of the sleep, which bounds each step to about 12 % of the time since the entry, and the leakage post script counts the cell states at the end of the sleep as well (row ``leakage_cell_states``). In a ``signoff sim`` run at tt VVDD then fell smoothly to 1.2777 V, within 10 mV of its level 2.32 ms after the entry, with every cell in its state at the end. The same run at trtol 1 gave 2.316 ms and the same array currents, but a periphery standby current of 44.4 nA against 39.6 nA at trtol 7, so that figure is known to within about 12 % at tt. At ss VVDD was then still 116 mV above its level after 100 ms, and the post script failed the run, so the sleep now lasts 10 s with a largest step of 100 ms. In ``signoff sim`` runs of that bench VVDD came within 10 mV of its level after 19.7 us at ff, 12.2 us at fs, 2.32 ms at tt, 24.9 ms at sf and 375 ms at ss, with every cell in its state at the end of the sleep. Test: ``tests/test_measure.py`` (cells closed at the end of the sleep).
+
+CPU time of the sign-off
+------------------------
+
+The CI run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" needed 229.3 run-minutes of benches for ``signoff/persist8t.toml``, 42.0 for its faults and 1.4 for the core's configuration, 272.8 in all, and each of its five function runs took 19 to 21 minutes. The budget is 110 run-minutes a configuration with its faults and 10 minutes a run. The changes below were each measured in one ``signoff sim`` run at one corner, beside three to six other runs, so their times move with the load: a Newton iteration of the function bench took 21 ms beside four runs and 28 ms beside six.
+
+1. Function at trtol 7, with the precharge order margin in a short bench at trtol 1. At tt the function bench kept 0 bit errors and 0 word line faults with 7802 time points and 34,035 iterations against 15,719 points at trtol 1, in 729 s. Its order margin at trtol 7 was 0.1101 ns, against 0.1213 ns at trtol 1 in the CI run, so that figure moved to the order bench, which holds the cycles where the function runs found the least margin at every corner (a read of word 15 after word 14 before a write of word 0, and a read of word 0 after a write of word 15). At tt it gave 0.1200 ns in 187 s, 1 % below the function bench's margin at trtol 1, so it still finds the least margin.
+2. Function with a relative tolerance of 2e-3 as well. Both figures stayed at 0 at tt, with 6133 time points and 27,544 iterations, in 773 s beside six runs. A function run therefore still takes 10 to 13 minutes on a loaded machine, over the 10 minutes a run.
+3. Wake with a largest step of 10 ns instead of 1 ns: 2,777 time points against 3,949 at ss, with every figure within 1.4 % (simulation guide, section "Largest time step").
+4. Leakage with a sine instead of a breakpoint every nanosecond before the entry. Each breakpoint cut the next step to a tenth of the gap, so the grid cost about 4.7 time points a nanosecond; the sine's truncation error holds the steps near 1 ns without breakpoints. At tt and ff every figure stayed within 0.01 % of the 1 ns grid, except the settle time, which moved by 1 % at ff. At fs and ss the periphery's standby current moved by 16 % (1341 to 1127 nA at fs, 0.635 to 0.734 nA at ss) and at ss the array's retention current by 3 %. That current is still falling at the end of the standby window, and it moved by 12 % at tt between trtol 1 and 7 as well, so it depends on the integration of the clocked phases before it; row ``macro_sleep_current`` moved from 2.11 % to 2.37 % at fs and from 1.22 % to 1.11 % at ss, against its 20 % limit. The five corners took 218 to 238 s each, beside four other runs, against 250 to 583 s in the CI run.
+5. The retention bench's 155 runs take about 15 s each, and 11 s of that is the netlist's subcircuit and parameter expansion of the macro's 2,600 kit transistors (``rusage`` of a mismatch sample at ss: 10.9 s of expansion, 3.3 s of analysis). Without ngspice's ``hsa`` behaviour, which signoff sets, the expansion took 200 s. No change was made there.
+
+The next CI run gives the sums with these changes; the budget and the 10 minutes a function run stand in ``signoff/pending`` until they are met.

@@ -12,6 +12,7 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 # where each bench's figures come from
 SOURCES = {
     "function": "extracted core, schematic periphery",
+    "order": "extracted core, schematic periphery",
     "wake": "extracted core, schematic periphery",
     "rbl_margin": "extracted core, schematic periphery",
     "read_access": "extracted core, schematic periphery",

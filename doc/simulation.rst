@@ -10,6 +10,8 @@ Every deck includes the macro fixture ``benches/macro.sp``, which holds the macr
 
 The decks reach the cells by the extracted core's flat node names (``xdut.xcore.xr0_xc0_q``). Those names exist only in the extracted netlist, so the macro benches do not run with ``--schematic``.
 
+The function bench writes and reads the checkerboard and its inverse at trtol 7 for its bit errors and word line faults. The precharge order margin moves with the truncation tolerance, so it comes from the order bench, which runs at trtol 1 and holds only the cycles where the function runs found the least margin: after the wake, a write of word 15, a read of word 0, reads of words 14 and 15, and a write of word 0 (section "Truncation tolerance").
+
 The retention bench is a command (``benches/retention.py``) that runs two decks in each sample. The first takes the retention level from the operating point of the whole macro asleep, with every cell held in its state. It then releases the holds for a quiet transient of 100 s with no step limit, and counts the cells whose nodes end less than half of VVDD apart or still move by 10 mV in its second half. A mismatch sample counts the cell states at the held operating point alone, because row ``retention_cell_states`` is judged on the run without mismatch. The second sweeps the butterfly of the two half cells alone at that level in 1 mV steps.
 
 Sequencer testbenches and flow
@@ -151,7 +153,7 @@ The run misses the 30-minute aim of the specification, and the aim stands in ``s
 Simulator settings
 ------------------
 
-The benches depart from ngspice's defaults in the settings below, and each is given here with the runs that set it. A setting that shortens a run was kept only where the bench's figure held. The tolerances ``abstol`` and ``vntol``, the trapezoidal integration and the iteration limits stay at their defaults. Trials of gear integration and of higher iteration limits on the function bench are recorded in the design failures, section "CI time of the function bench".
+The benches depart from ngspice's defaults in the settings below, and each is given here with the runs that set it. A setting that shortens a run was kept only where the bench's figure held. The tolerances ``abstol`` and ``vntol``, the trapezoidal integration and the iteration limits stay at their defaults, and so does ``reltol`` except in the function bench. Trials of gear integration and of higher iteration limits on the function bench are recorded in the design failures, section "CI time of the function bench".
 
 Solver
 ~~~~~~
@@ -164,6 +166,10 @@ Largest time step
 The transient benches of the macro limit the internal step to 1 ns. Against a 100 ps limit, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in ``signoff sim`` runs on the extracted core. On the first cut of the macro the 1 ns limit brought the function bench at tt from 13.7 to 8.7 minutes and the wake bench at ss from 15.3 to 8.0 minutes, with the same figures. A looser limit gave no shorter function run, because the clock and data edges set the steps there. In plain ``ngspice -b`` runs at tt of the deck that signoff wrote for the CI run of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", a limit of 2 ns and 5 ns gave 15,406 and 15,324 time points and took 1294 and 1310 s, against 15,719 time points at 1 ns.
 
 The RBL margin bench allows a step of 1 us, because its 1 ms high phase has no events and its clock edges are breakpoints.
+
+The wake bench allows a step of 10 ns, because it sleeps for 1 us with the clock stopped before it wakes, and with a 1 ns limit that stretch took a quarter of its time points. In ``signoff sim`` runs at ss the first correct read stayed at 69.053 ns, the highest word line in sleep moved from 13.749 to 13.790 mV, the inrush from 2.8475 to 2.8462 mA, the release delay from 12.663 to 12.844 ns (1.4 %) and the release to READY from 27.306 to 27.125 ns, with 2,777 time points against 3,949.
+
+The leakage bench allows a step of 1 ms, because its last phase sleeps for 100 ms. A source that drives nothing sets a time point every nanosecond up to the sleep entry, and 20 points a decade after it (design failures, sections "Leakage bench with a 100 ms sleep" and "Cells lost in one long step of the leakage bench's sleep").
 
 Truncation tolerance
 ~~~~~~~~~~~~~~~~~~~~
@@ -203,12 +209,24 @@ ngspice lowers the truncation tolerance ``trtol`` from 7 to 1 for the whole circ
      - 921.274 mV
      - 921.274 mV at 7
      - ``signoff sim`` at ff
-   * - function
+   * - function (before the order bench)
      - 1
      - Precharge order margin, tt
      - 0.1209 ns
      - 0.1197 ns at 2, 0.1186 ns at 3, 0.1106 ns at 7
      - Plain ``ngspice -b`` runs at tt of the deck that signoff wrote for the CI run of the commit "State which runs the bypass and trtol comments of the wake and power decks come from" (1321 s at 1, and 1159, 1014 and 635 s looser)
+   * - function
+     - 7
+     - Bit errors and word line faults, tt
+     - 0 and 0 (CI run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates", 12,005 rows)
+     - 0 and 0 at 7 (6,602 rows, 7,802 time points)
+     - ``signoff sim`` at tt, 729 s beside four other runs
+   * - order
+     - 1
+     - Precharge order margin, tt
+     - 0.1213 ns in the function bench at 1 (same CI run)
+     - 0.1101 ns in the function bench at 7; the order bench at 1 gave 0.1200 ns
+     - ``signoff sim`` at tt, 187 s beside four other runs
    * - read_access
      - 1
      - Read access, ss, 0 C
@@ -218,10 +236,15 @@ ngspice lowers the truncation tolerance ``trtol`` from 7 to 1 for the whole circ
 
 Every ``signoff sim`` run above simulated the extracted core.
 
+Relative tolerance
+~~~~~~~~~~~~~~~~~~
+
+The function bench alone runs at a relative tolerance of 2e-3 instead of 1e-3, because its figures are bit errors and word line faults. At tt both stayed at 0, with 27,544 Newton iterations over 6133 time points against 34,035 over 7802 (``signoff sim`` at tt, design failures, section "CPU time of the sign-off").
+
 Device bypass
 ~~~~~~~~~~~~~
 
-The function, wake and power benches skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (``option bypass=1``). The other benches run without it.
+The function, order, wake and power benches skip the evaluation of a transistor whose voltages have not moved beyond the tolerances (``option bypass=1``). The other benches run without it.
 
 .. list-table:: Figures without and with device bypass
    :header-rows: 1
@@ -261,7 +284,7 @@ Retention operating points
 
 Both operating points of the retention level deck go straight to gmin stepping (``noopiter``), because plain Newton never reached them in 100 iterations. Going straight there gave the same level with about a quarter fewer iterations. The figures of that comparison were not kept.
 
-``reltol`` stays at its default of 1e-3. A value of 1e-4, tried to bring the retention level below the solver's voltage tolerance of about 1.2 mV, made gmin stepping and source stepping fail at ss, and the fallback to a transient operating point had not finished after 10 minutes. Row ``retention_gmin`` therefore carries up to about 2 mV of solver tolerance within its limit.
+``reltol`` stays at its default of 1e-3 in the benches that simulate the sleeping array. A value of 1e-4, tried to bring the retention level below the solver's voltage tolerance of about 1.2 mV, made gmin stepping and source stepping fail at ss, and the fallback to a transient operating point had not finished after 10 minutes. Row ``retention_gmin`` therefore carries up to about 2 mV of solver tolerance within its limit.
 
 Row ``retention_gmin`` is judged on the run without mismatch at each corner. A mismatch sample of the retention bench therefore leaves out the level deck's second operating point at 1e-17 S, which is a third of that deck's time.
 

@@ -206,7 +206,20 @@ def test_function_clean_pattern(tmp_path):
     assert result["bit_errors"] == 0
     assert result["reads"] == 2
     assert result["wordline_faults"] == 0
+    assert "order_margin_ns" not in result
+
+
+def test_order_clean_pattern(tmp_path):
+    table = table_of(tmp_path / "order.dat", *build(CHECKERBOARD))
+    result = figures(measure.order_figures(table, VDD))
     assert result["order_margin_ns"] == pytest.approx(min(RISING_MARGIN, FALLING_MARGIN), abs=1e-6)
+    assert result["bit_errors"] == 0
+
+
+def test_order_reads_an_unwritten_word_as_its_held_zero(tmp_path):
+    ops = CHECKERBOARD + [read(5, shown=0x0000), read(6, shown=0x0100)]
+    table = table_of(tmp_path / "order.dat", *build(ops))
+    assert figures(measure.order_figures(table, VDD))["bit_errors"] == 1
 
 
 def test_function_counts_one_flipped_bit(tmp_path):
@@ -541,13 +554,15 @@ def test_snm_rejects_pair_without_gain(tmp_path):
 
 def test_post_scripts(tmp_path):
     table_of(tmp_path / "function.dat", *build(CHECKERBOARD))
+    table_of(tmp_path / "order.dat", *build(CHECKERBOARD))
     wake_bench(tmp_path, [read(0), read(1)])
     access_waves, access_end = build(access_ops(3))
     access_waves.base["vddp"] = [(0.0, VDD)]
     table_of(tmp_path / "read_access.dat", access_waves, access_end)
 
     expected = {
-        "post_function.py": {"bit_errors": 0, "reads": 2, "wordline_faults": 0, "order_margin_ns": FALLING_MARGIN},
+        "post_function.py": {"bit_errors": 0, "reads": 2, "wordline_faults": 0},
+        "post_order.py": {"order_margin_ns": FALLING_MARGIN, "bit_errors": 0},
         "post_wake.py": {"bit_errors": 0, "reads": 3, "sleep_errors": 0, "first_read_ns": 37.0,
                          "sleep_wordline_mv": 0.0, "inrush_ma": 4.0, "inrush_droop_mv": 4.0,
                          "release_delay_ns": 8.0, "release_to_ready_ns": 2.0},
@@ -817,6 +832,17 @@ def test_leakage_post_script(tmp_path):
 
 def test_leakage_post_script_counts_closed_cells(tmp_path):
     raw_file(tmp_path / "leakage.raw", array_columns(1.25, closed=((4, 5),)))
+    result, values = run_post("post_leakage.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values["cell_state_failures"] == 1
+
+
+def test_leakage_post_script_counts_cells_closed_at_the_end_of_the_sleep(tmp_path):
+    # one cell meets in the middle at the end of the sleep, as a cell with no second state would
+    columns = leakage_columns(1.25, 1.8, 100e-6)
+    columns["v(xdut.xcore.xr7_xc8_q)"][-1] = 0.6
+    columns["v(xdut.xcore.xr7_xc8_qb)"][-1] = 0.6
+    raw_file(tmp_path / "leakage.raw", columns)
     result, values = run_post("post_leakage.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert values["cell_state_failures"] == 1

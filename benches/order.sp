@@ -1,0 +1,30 @@
+persist8t precharge order: the read and write cycles of least order margin, at trtol 1
+.include $ROOT/benches/macro.sp
+.include $ROOT/benches/cosim.sp
+.include $ROOT/build/benches/order_inputs.sp
+.include $ROOT/build/benches/states_zero.sp
+.include $ROOT/benches/pins.sp
+.save v(xdut.pre_n) v(xdut.latch_en)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+
+.control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE 'A' device.
+* This bench keeps trtol at 1, because the order margin moves with it: in plain runs of the
+* function deck at tt, xtrtol=2, 3 and 7 moved it from 0.1209 ns to 0.1197, 0.1186 and 0.1106 ns.
+option bypass=1
+tran 20p {$stop_ns}n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata order.dat v(clk) v(ce) v(we) v(ready) v(sleep) v(a0) v(a1) v(a2) v(a3)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.pre_n) v(xdut.latch_en)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+.endc
+.end
