@@ -5,8 +5,9 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a whole-macro ngspice run holds about 2.3 GB, so eight at once and the core's configuration
-# fit in 23 GB; a run is bound by its own device evaluation, so the eighth adds its full share
-JOBS ?= 8
+# fit in 23 GB; a run is bound by its own device evaluation, so the eighth adds its full share,
+# and on a machine with fewer cores one run a core keeps each run within its time limit
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 8 ? cores : 8 )))
 # glibc's malloc puts ngspice's device data on transparent huge pages: beside two other runs a
 # leakage run took 114 s instead of 130 s, with the same figures
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
@@ -72,11 +73,13 @@ signoff: all
 	done; exit $$status
 
 # Datasheet plots and figure table from the output of the last `make test`; needs matplotlib.
-# RUN names the run in the table, for example RUN='the CI run of the commit "..."'.
+# RUN names the run in the table, for example RUN='the CI run of the commit "..."'; it reaches the
+# script through the environment, so a commit title may hold quotes and apostrophes.
 RUN ?= the last make test in this checkout
+export RUN
 datasheet: doc/core_layout.png
 	$(PYTHON) doc/plots.py build/signoff/persist8t doc
-	$(PYTHON) doc/figures.py build/signoff/persist8t build/signoff/persist8t_core '$(RUN)' doc/datasheet_figures.rst
+	$(PYTHON) doc/figures.py build/signoff/persist8t build/signoff/persist8t_core "$$RUN" doc/datasheet_figures.rst
 
 clean:
 	rm -rf build

@@ -85,7 +85,7 @@ Sleep and wake
 
 You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, clamps the word lines and turns the header off, all on that one edge. A few nanoseconds later the bit lines park and the periphery's supply (VDDP) is switched off and pulled to VSS (see "Periphery in sleep" for the sequence). A write in the cycle that enters sleep is kept. A read issued while SLEEP is 1 returns 0, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
 
-In sleep, VVDD decays from VDD to the clamp's retention level. The time that the decay takes is given at each corner in "Sleep current"; it is longest at sf, 0.91 ms.
+In sleep, VVDD decays from VDD to the clamp's retention level. The time that the decay takes is given at each corner in "Sleep current"; it is longest at ss, 375 ms.
 
 You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge.
 
@@ -106,7 +106,7 @@ Reset (RST_N = 0) puts the sequencer in the retention state. Give RST_N a fallin
 Sleep current
 -------------
 
-The table gives the current of the whole macro (VDD and VDDA together, without the bench's sources and output loads) in sleep and in standby at each corner, split into the array (VDDA) and the periphery (VDD, which feeds the periphery switch and the always-on cells). Each current is the average over the last 20 ns of a retention window that starts from the retention operating point, and of a standby window with the clock stopped after the wake. The settle time is the time from the sleep entry edge, in a transient that enters sleep from standby and then sleeps for 100 ms with the clock stopped, until VVDD is within 10 mV of its retention level. The current falls to its sleep value only once VVDD has settled. All figures come from the leakage bench in the ``.ci/run`` of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" (extracted core, schematic periphery).
+The table gives the current of the whole macro (VDD and VDDA together, without the bench's sources and output loads) in sleep and in standby at each corner, split into the array (VDDA) and the periphery (VDD, which feeds the periphery switch and the always-on cells). Each current is the average over the last 20 ns of a retention window that starts from the retention operating point, and of a standby window 600 ns after the clock stops in the active state. The settle time is the time from the sleep entry edge, in a transient that enters sleep from the active state and then sleeps for 10 s with the clock stopped, until VVDD is within 10 mV of its retention level. The current falls to its sleep value only once VVDD has settled. All figures come from the leakage bench in the ``.ci/run`` of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" (extracted core, schematic periphery).
 
 .. list-table:: Sleep and standby current of the macro
    :header-rows: 1
@@ -120,7 +120,7 @@ The table gives the current of the whole macro (VDD and VDDA together, without t
      - Macro in standby, nA
      - Sleep over standby, %
      - Retention level, V
-     - VVDD settle time, us
+     - VVDD settle time
    * - ff, 1.98 V, 70 C
      - 26.58
      - 0.397
@@ -130,17 +130,17 @@ The table gives the current of the whole macro (VDD and VDDA together, without t
      - 5,966
      - 0.45
      - 1.285
-     - 20.0
+     - 0.020 ms
    * - fs, 1.62 V, 70 C
-     - 42.10
+     - 42.1
      - 0.123
      - 42.23
-     - 658.0
-     - 1,341
-     - 1,999
-     - 2.11
+     - 658
+     - 1,127
+     - 1,785
+     - 2.37
      - 0.911
-     - 11.7
+     - 0.012 ms
    * - tt, 1.80 V, 27 C
      - 0.161
      - 0.0148
@@ -150,34 +150,34 @@ The table gives the current of the whole macro (VDD and VDDA together, without t
      - 43.4
      - 0.41
      - 1.278
-     - 147
+     - 2.32 ms
    * - sf, 1.62 V, 0 C
-     - 0.0241
+     - 0.0243
      - 0.00545
-     - 0.0296
+     - 0.0297
      - 0.144
-     - 0.738
+     - 0.737
      - 0.844
-     - 3.50
+     - 3.52
      - 1.009
-     - 908
+     - 24.9 ms
    * - ss, 1.62 V, 0 C
-     - 0.00695
+     - 0.00717
      - 0.00293
-     - 0.00988
+     - 0.0101
      - 0.173
-     - 0.635
-     - 0.808
+     - 0.734
+     - 0.907
+     - 1.11
      - 1.22
-     - 1.220
-     - 27.4
+     - 375 ms
 
-VVDD took longest to settle at sf, 0.91 ms: a sleep shorter than that saves less than the table's sleep current. The settle time does not follow the order of the standby currents (ss settled in 27 us, tt in 147 us); the bench gives the time only and does not separate what discharges VVDD.
+At the cold corners the sleeping array leaks so little that VVDD takes 25 ms (sf) and 375 ms (ss) to reach its level: a sleep shorter than that draws more than the table's sleep current. The periphery's standby current is still falling at the end of its window, and it depends on how the clocked phases before it are integrated: it moved by 12 % at tt between trtol 1 and 7, and by 16 % at fs and ss when the bench's time steps changed (design failures, section "CPU time of the sign-off"). Take it to within about 20 %. The array's currents moved by 3 % at most.
 
 Periphery switch and wake
 -------------------------
 
-The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the same CI run (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The inrush is the peak of the VDD and VDDA current together on wake. The droop is that peak times 1 ohm of supply resistance, computed from the peak, with no decoupling, not simulated with a series resistor.
+The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the same CI run (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The inrush is the peak of the VDD and VDDA current together on wake. The droop is that peak times 1 ohm of supply resistance, computed from the peak, with no decoupling, not simulated with a series resistor. The highest word line in sleep is taken from time points at most 10 ns apart where nothing switches; at tt it read 24.1 mV with points at most 1 ns apart.
 
 .. list-table:: Wake figures at each corner
    :header-rows: 1
@@ -191,37 +191,37 @@ The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist
      - Droop through 1 ohm, mV
    * - ff, 1.98 V, 70 C
      - 68.27
-     - 6.51
+     - 6.52
      - 33.5
-     - 22.4
+     - 23.8
      - 5.45
      - 5.4
    * - fs, 1.62 V, 70 C
      - 68.83
-     - 10.80
-     - 29.2
+     - 11.02
+     - 29
      - 18.7
      - 3.19
      - 3.2
    * - tt, 1.80 V, 27 C
      - 68.53
-     - 8.51
-     - 31.5
-     - 24.1
+     - 8.55
+     - 31.4
+     - 19.8
      - 4.04
-     - 4.0
+     - 4
    * - sf, 1.62 V, 0 C
      - 68.74
-     - 11.83
-     - 28.2
-     - 14.7
+     - 11.97
+     - 28
+     - 14.8
      - 3.13
      - 3.1
    * - ss, 1.62 V, 0 C
      - 69.05
-     - 12.66
-     - 27.3
-     - 13.7
+     - 12.84
+     - 27.1
+     - 13.8
      - 2.85
      - 2.8
 

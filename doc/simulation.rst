@@ -38,117 +38,134 @@ While you design, run one bench at one corner, for example:
 
    signoff sim signoff/persist8t.toml function --corner tt
 
-A whole-macro run holds about 2.3 GB. ``make test`` runs at most eight of them at once (``JOBS``), with ``signoff/persist8t_core.toml`` beside them on one core. Each configuration's output goes to ``build/logs/`` and is printed once both have ended.
+A whole-macro run holds about 2.3 GB. ``make test`` runs one a core, at most eight of them at once (``JOBS``), with ``signoff/persist8t_core.toml`` beside them on one core. Each configuration's output goes to ``build/logs/`` and is printed once both have ended.
 
 The Makefile sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which puts ngspice's device data on transparent huge pages. Beside two other runs, a leakage run took 114 s with it and 130 s without, with the same figures.
 
 Bench times
 -----------
 
-The ``.ci/run`` of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" took 3265 s (54.4 minutes) of ``make test`` on 8 cores. Of that, the spec check of ``signoff/persist8t.toml`` took 1823 s and its five planted faults 1428 s. The bench times that it printed are given below. Each is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. The retention and model benches also print the CPU time of their ngspice runs, which the CI log sums.
+Two CI runs of ``.ci/run`` on a clean clone give the bench times below, each on 8 cores. The run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" took 3265 s (54.4 minutes) of ``make test``, and the run of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" took 2245 s (37.4 minutes). The second run has the function bench at trtol 7 with the order margin in the order bench, the wake bench with a 10 ns step, and the leakage bench with a sine in place of a breakpoint every nanosecond before the entry and a 10 s sleep after it (design failures, section "CPU time of the sign-off"). Each time is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. ``.ci/run`` prints them with ``benches/bench_times.py``; for the first run the faults' times were taken from the same file times in its faults' run folders, because the script printed no fault times then.
 
-.. list-table:: Bench times in the CI run
+.. list-table:: Run minutes in the two CI runs
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Run minutes
-     - ngspice CPU minutes
-     - Longest run, minutes
+     - First run
+     - Second run
+     - Longest run in the second, minutes
    * - function
      - 5
      - 101.9
-     -
-     - 20.8
+     - 48.3
+     - 10.1
    * - retention
      - 155
      - 39.1
-     - 37.5
+     - 34.8
      - 0.4
    * - wake
      - 5
      - 28.2
-     -
-     - 6.0
-   * - leakage
-     - 5
-     - 23.2
-     -
-     - 4.9
+     - 23.6
+     - 4.7
    * - model
      - 5
      - 17.3
-     - 17.1
-     - 3.7
+     - 15.9
+     - 3.3
+   * - leakage
+     - 5
+     - 23.2
+     - 12.9
+     - 2.7
+   * - order
+     - 5
+     -
+     - 12.3
+     - 2.6
    * - read_access
      - 2
      - 10.4
-     -
-     - 5.3
+     - 9.5
+     - 4.8
    * - power
      - 1
      - 4.2
-     -
-     - 4.2
+     - 3.9
+     - 3.9
    * - rbl_margin
      - 2
      - 3.8
-     -
-     - 2.0
+     - 3.5
+     - 1.8
    * - flow
      - 1
      - 1.1
-     -
-     - 1.1
+     - 1.0
+     - 1.0
    * - write_margin
      - 5
      - 0.1
-     -
+     - 0.1
      - 0.0
    * - sequencer
      - 1
      - 0.0
-     -
      - 0.0
+     - 0.0
+   * - Benches of ``signoff/persist8t.toml``
+     -
+     - 229.3
+     - 165.9
+     -
+   * - Fault switch_minimum_length: leakage at every corner
+     - 5
+     - 32.7
+     - 21.6
+     - 6.7
+   * - Fault clamp_wire: leakage at ff
+     - 1
+     - 4.9
+     - 2.8
+     - 2.8
+   * - Fault clamp_wire_model: model at ff
+     - 1
+     - 2.8
+     - 3.1
+     - 3.1
+   * - Fault keeper_missing: rbl_margin at sf
+     - 1
+     - 1.6
+     - 1.7
+     - 1.7
+   * - Fault wake_cycles_zero: sequencer
+     - 1
+     - 0.0
+     - 0.0
+     - 0.0
+   * - Faults of ``signoff/persist8t.toml``
+     -
+     - 42.0
+     - 29.3
+     -
    * - core_leakage (core configuration)
      - 1
      - 1.4
+     - 1.3
+     - 1.3
+   * - All configurations with their faults
      -
-     - 1.4
+     - 272.8
+     - 196.5
+     -
 
-The printed sums add up to 229.3 run-minutes for ``signoff/persist8t.toml`` and 1.4 for ``signoff/persist8t_core.toml``. ``.ci/run`` printed no times for the planted faults. Taken from the same file times in the faults' run folders of that CI run, they add up to 42.0 run-minutes:
+The retention and model benches also print the CPU time of their ngspice runs: 33.5 and 15.7 CPU minutes in the second run, against 34.8 and 15.9 run-minutes.
 
-.. list-table:: Fault run times in the CI run, from the run folders
-   :header-rows: 1
+The second run needed 28 % fewer run-minutes than the first, not half, and its longest function run took 10.1 minutes, so the budget of 110 run-minutes a configuration with its faults and 10 minutes a run is not met. It stands in ``signoff/pending`` (``ci_run_budget``), and so does the 30-minute aim of the specification (``ci_time_30_min``). The function runs are bound by their own device evaluation: a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
 
-   * - Fault and the runs that it repeats
-     - Runs
-     - Run minutes
-     - Longest run, minutes
-   * - switch_minimum_length: leakage at every corner
-     - 5
-     - 32.7
-     - 9.7
-   * - clamp_wire: leakage at ff
-     - 1
-     - 4.9
-     - 4.9
-   * - clamp_wire_model: model at ff
-     - 1
-     - 2.8
-     - 2.8
-   * - keeper_missing: rbl_margin at sf
-     - 1
-     - 1.6
-     - 1.6
-   * - wake_cycles_zero: sequencer
-     - 1
-     - 0.0
-     - 0.0
-
-With its faults, ``signoff/persist8t.toml`` therefore needed about 271 run-minutes, against the budget of 110 run-minutes a configuration and 10 minutes a run; the function runs (20.8 minutes) and the fault's leakage runs at sf and ss (9.7 and 8.5 minutes) came closest to or over the limit a run. Both stand in ``signoff/pending`` (``ci_run_budget``), and the CPU issue that follows the periphery one is to halve them.
-
-The run misses the 30-minute aim of the specification, and the aim stands in ``signoff/pending``. The five function runs alone need about 100 run-minutes at the truncation tolerance that their order margin needs. Each function run is bound by its own device evaluation rather than by the other runs. Two plain ngspice runs of the function deck at tt with the same 15719 time points took 1300 s beside one other run and 1326 s beside four. The attempts to shorten the function runs are recorded in the design failures, section "CI time of the function bench". Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
+On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the second run's 196.5 run-minutes would take about 98 minutes, plus a few minutes of layout, tests and flow; that is an estimate from the run-minutes, not a run.
 
 Simulator settings
 ------------------

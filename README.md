@@ -26,38 +26,38 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-The figures below come from the `.ci/run` of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" on a clean clone (`make test` took 3265 s on 8 cores). The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the five planted faults of the macro failed their rows:
+The figures below come from the `.ci/run` of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" on a clean clone (`make test` took 2245 s on 8 cores). The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the five planted faults of the macro failed their rows:
 
 - `keeper_missing`: -56.3 mV of RBL margin at sf;
-- `clamp_wire`: the leakage run at ff gave no value, because its VVDD settle measure found no net and no crossing with VVDD tied to VDDA. The settle time has since moved to the post script, and a `signoff sim` run of the patched copy at ff then gave 99.8 % retention leakage (design failures, section "Leakage bench without a settle crossing");
+- `clamp_wire`: 131,028 % retention leakage at ff (in the CI run before it, the leakage run gave no value, because its VVDD settle measure found no net and no crossing with VVDD tied to VDDA; the settle time has since moved to the post script, design failures, section "Leakage bench without a settle crossing");
 - `clamp_wire_model`: 99.7 % model retention leakage at ff;
 - `wake_cycles_zero`: 14 failed checks of the sequencer bench;
-- `switch_minimum_length`: macro sleep current at 69.5 % of standby at ff, and above 20 % at 3 of the 5 corners.
+- `switch_minimum_length`: macro sleep current at 69.5 % of standby at ff, and above 20 % at 4 of the 5 corners.
 
-The layout fault `header_source_on_vvdd` failed LVS of the core. The datasheet gives every row at each corner with its source, and the sleep and standby current of the whole macro split into array and periphery.
+The layout fault `header_source_on_vvdd` failed LVS of the core. The datasheet gives every row at each corner with its source, the sleep and standby current of the whole macro split into array and periphery, and the time that VVDD takes to settle after the sleep entry.
 
 | Row (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Function bit errors, checkerboard and inverse at 50 MHz (0) | 0 | 0 | 0 | 0 | 0 |
 | Word line faults in reads (0) | 0 | 0 | 0 | 0 | 0 |
-| Precharge order margin, ns (at least 0) | 0.121 | 0.197 | 0.079 | 0.150 | 0.167 |
+| Precharge order margin, ns, order bench at trtol 1 (at least 0) | 0.120 | 0.197 | 0.079 | 0.150 | 0.166 |
 | Retention level VVDD, V (nominal run) | 1.278 | 1.221 | 1.285 | 1.009 | 0.911 |
 | Hold SNM mean, 30 samples, mV | 533.8 | 528.1 | 520.3 | 302.5 | 305.2 |
 | Hold SNM sigma, 30 samples, mV | 33.5 | 33.4 | 30.4 | 42.2 | 31.7 |
 | Hold SNM mean - 4 sigma, mV (at least 60) | 399.7 | 394.6 | 398.8 | 133.7 | 178.5 |
 | VVDD shift for gmin 1e-16 to 1e-17 S, mV (at most 5) | 0.010 | 1.294 | 0.004 | 0.006 | 0.0002 |
 | Cells out of state: held point and 100 s after the release of the holds (0) | 0 | 0 | 0 | 0 | 0 |
-| Cells out of state where the wake bench starts and at the end of the leakage bench's retention window (0, 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Cells out of state where the wake bench starts, and at the end of the leakage bench's retention window and of its 10 s sleep (0, 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Header gate below VDD where the wake bench starts, mV (at most 50) | 0 | 0 | 0 | 0 | 0 |
 | Write margin, mV (at least 100) | 706 | 543 | 868 | 748 | 443 |
 | Bit errors after a 1 us sleep, all 16 words (0) | 0 | 0 | 0 | 0 | 0 |
 | Wake request to first correct read, ns (at most 100 at ss) | | 69.1 | | | |
-| Highest word line in sleep, through VDDP's fall and rise, mV (at most 100) | 24.1 | 13.7 | 22.4 | 14.7 | 18.7 |
+| Highest word line in sleep, through VDDP's fall and rise, mV (at most 100) | 19.8 | 13.8 | 23.8 | 14.8 | 18.7 |
 | RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 921.2 | 899.6 | |
 | Read access, ns (at most 5, stretch 3.2; behind the switch at most 1.625) | | 1.525 (0 C), 1.506 (70 C) | | | |
 | VDDP below VDD in the worst access cycle, % (at most 5) | | 4.32 (0 C), 4.63 (70 C) | | | |
 | Array leakage in retention over standby, % (at most 40, stretch 25) | | | 5.28 | | |
-| Macro current in sleep over standby, VDD and VDDA, % (at most 20) | 0.41 | 1.22 | 0.45 | 3.50 | 2.11 |
+| Macro current in sleep over standby, VDD and VDDA, % (at most 20) | 0.41 | 1.11 | 0.45 | 3.52 | 2.37 |
 | Power at 50 MHz, mW (at most 0.4) | 0.161 | | | | |
 | Model read access against the transistors, % (at most 10) | 5.54 | 6.68 | 4.69 | 7.13 | 5.74 |
 | Model retention leakage over standby, % (at most 40) | | | 5.28 | | |
@@ -83,7 +83,7 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 CI runs `.ci/run`, which checks that these tools are installed, runs `make test` and then prints each bench's run time. Each configuration in `signoff/` ends its log with a verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`make test` took longer than the specification's 30-minute aim on 8 cores in every CI run with the present benches: 3265 s in the run above (simulation guide, section "Bench times"). While you design, run one bench at one corner instead:
+`make test` took longer than the specification's 30-minute aim on 8 cores in every CI run with the present benches: 2245 s (37.4 minutes) in the run above, against 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). The benches of `signoff/persist8t.toml` took 165.9 run-minutes and its planted faults 29.3, and `signoff/persist8t_core.toml` 1.3, 196.5 in all, against 272.8 in the run before; the aim of half of that, at most 110 run-minutes a configuration with its faults and no run over 10 minutes, is not met yet (`signoff/pending`, rows `ci_run_budget` and `ci_time_30_min`). On a machine with 2 cores, `make test` runs two simulations at once and would take about 196.5 / 2 = 98 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run. While you design, run one bench at one corner instead:
 
 ```
 signoff sim signoff/persist8t.toml function --corner tt
