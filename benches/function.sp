@@ -1,5 +1,6 @@
 persist8t function: checkerboard and inverse on 16 words at 50 MHz
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/function_inputs.sp
 .include $ROOT/build/benches/states_zero.sp

@@ -1,5 +1,6 @@
 persist8t leakage: array and macro current in retention and in standby
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/leakage_inputs.sp
 .include $ROOT/build/benches/states_checkerboard.sp

@@ -4,10 +4,10 @@
 .include $ROOT/cells/persist8t.sp
 
 * supplies
-* VDDA and VSSA have their own sources so that the array current can be read
-vvdd vdd 0 {vdd}
+* VDDA and VSSA have their own sources so that the array current can be read. The sources of VDD
+* and VDDA are in supply_ideal.sp, or in supply_1ohm.sp for the droop at the pins, and each deck
+* includes one of them.
 vvss vss 0 0
-vvdda vdda 0 {vdd}
 vvssa vssa 0 0
 vvload vload 0 {vdd}
 

@@ -551,22 +551,35 @@ def sleep_wordline_peak(table, vdd):
     return max(table.peak(name, start, stop) for name in word_lines() for start, stop in windows)
 
 
+def wake_windows(table, vdd):
+    """Each wake, from the fall of SLEEP to the next rise of READY (or the end of the table)."""
+    times, directions = table.crossings("sleep", vdd / 2)
+    ready, ready_directions = table.crossings("ready", vdd / 2)
+    rises = ready[ready_directions > 0]
+    windows = []
+    for wake in times[directions < 0]:
+        after = rises[rises > wake]
+        windows.append((table.time >= wake) & (table.time <= (after[0] if after.size else table.time[-1])))
+    if not windows:
+        raise MeasureError(f"{table.path}: sleep never falls through {vdd / 2:.3g} V")
+    return windows
+
+
 def wake_inrush(table, vdd):
     """Peak VDD plus VDDA current from each wake request to READY, in amperes."""
     table.require(["i(vvdd)", "i(vvdda)"])
     drawn = -(table.column("i(vvdd)") + table.column("i(vvdda)"))
-    times, directions = table.crossings("sleep", vdd / 2)
-    ready, ready_directions = table.crossings("ready", vdd / 2)
-    rises = ready[ready_directions > 0]
-    peaks = []
-    for wake in times[directions < 0]:
-        after = rises[rises > wake]
-        stop = after[0] if after.size else table.time[-1]
-        inside = (table.time >= wake) & (table.time <= stop)
-        peaks.append(drawn[inside].max())
-    if not peaks:
-        raise MeasureError(f"{table.path}: sleep never falls through {vdd / 2:.3g} V")
-    return max(peaks)
+    return max(drawn[inside].max() for inside in wake_windows(table, vdd))
+
+
+def wake_pin_droop(table, vdd):
+    """Largest fall of the VDD or VDDA pin below the supply from each wake request to READY, in volts.
+
+    Each pin is fed from its source through the bench's supply resistance.
+    """
+    table.require(["vdd", "vdda"])
+    lowest = np.minimum(table.column("vdd"), table.column("vdda"))
+    return max(vdd - lowest[inside].min() for inside in wake_windows(table, vdd))
 
 
 def release_timing(table, vdd):
@@ -592,10 +605,9 @@ def release_timing(table, vdd):
 def wake_supply_figures(table, vdd):
     """Word lines in sleep, wake inrush and the release delay of the wake bench."""
     yield "sleep_wordline_mv", sleep_wordline_peak(table, vdd) * 1000
-    inrush = wake_inrush(table, vdd)
-    yield "inrush_ma", inrush * 1000
-    # droop through 1 ohm of supply resistance, without decoupling
-    yield "inrush_droop_mv", inrush * 1.0 * 1000
+    yield "inrush_ma", wake_inrush(table, vdd) * 1000
+    # the pins' droop through the wake bench's 1 ohm in each supply
+    yield "inrush_droop_mv", wake_pin_droop(table, vdd) * 1000
     delay, spare = release_timing(table, vdd)
     yield "release_delay_ns", delay
     yield "release_to_ready_ns", spare

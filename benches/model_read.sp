@@ -1,5 +1,6 @@
 persist8t model bench: short macro read at the model's corner
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/model_read_inputs.sp
 .include $ROOT/build/benches/states_zero.sp

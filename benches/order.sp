@@ -1,5 +1,6 @@
 persist8t precharge order: the read and write cycles of least order margin, at trtol 1
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/order_inputs.sp
 .include $ROOT/build/benches/states_zero.sp

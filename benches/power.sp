@@ -1,5 +1,6 @@
 persist8t power: alternating reads and writes of alternating data at 50 MHz
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/power_inputs.sp
 .include $ROOT/build/benches/states_zero.sp

@@ -1,5 +1,6 @@
 persist8t RBL margin: a read of 0 with the clock held high for 1 ms at the fast corner
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/rbl_margin_inputs.sp
 .include $ROOT/build/benches/states_rbl_margin.sp

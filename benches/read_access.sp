@@ -1,5 +1,6 @@
 persist8t read access: every bit in 0-after-1, 1-after-0 and 1-after-1
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/read_access_inputs.sp
 .include $ROOT/build/benches/states_zero.sp

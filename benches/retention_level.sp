@@ -1,5 +1,6 @@
 persist8t retention level: the whole macro asleep with every cell held in its state
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_ideal.sp
 .include $ROOT/benches/sequencer_asleep.sp
 .include $ROOT/build/benches/asleep_inputs.sp
 .include $ROOT/build/benches/states_checkerboard.sp

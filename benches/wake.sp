@@ -1,11 +1,12 @@
 persist8t wake: 1 us sleep from the retention operating point, then reads
 .include $ROOT/benches/macro.sp
+.include $ROOT/benches/supply_1ohm.sp
 .include $ROOT/benches/cosim.sp
 .include $ROOT/build/benches/wake_inputs.sp
 .include $ROOT/build/benches/states_checkerboard.sp
 .include $ROOT/build/benches/cell_nodes.sp
 .include $ROOT/benches/pins.sp
-.save v(vdd) v(xdut.hdr_gate) v(xdut.xcore.vvdd) v(xdut.vddp) v(xdut.bl_on) v(xdut.release) i(vvdd) i(vvdda)
+.save v(vdd) v(vdda) v(xdut.hdr_gate) v(xdut.xcore.vvdd) v(xdut.vddp) v(xdut.bl_on) v(xdut.release) i(vvdd) i(vvdda)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
 + v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 + v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
@@ -52,7 +53,7 @@ set wr_vecnames
 wrdata wake.dat v(clk) v(ce) v(we) v(ready) v(sleep) v(a0) v(a1) v(a2) v(a3)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.xcore.vvdd) v(xdut.vddp) v(xdut.bl_on) v(xdut.release) i(vvdd) i(vvdda)
++ v(vdd) v(vdda) v(xdut.xcore.vvdd) v(xdut.vddp) v(xdut.bl_on) v(xdut.release) i(vvdd) i(vvdda)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
 + v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 + v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)

@@ -177,7 +177,7 @@ At the cold corners the sleeping array leaks so little that VVDD takes 25 ms (sf
 Periphery switch and wake
 -------------------------
 
-The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the same CI run (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The inrush is the peak of the VDD and VDDA current together on wake. The droop is that peak times 1 ohm of supply resistance, computed from the peak, with no decoupling, not simulated with a series resistor. The highest word line in sleep is taken from time points at most 10 ns apart where nothing switches; at tt it read 24.1 mV with points at most 1 ns apart.
+The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the same CI run (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The wake bench feeds VDD and VDDA each through 1 ohm of supply resistance with no decoupling. The inrush is the peak of the VDD and VDDA current together on wake, and the droop is the largest fall of the VDD or VDDA pin below the supply from the wake request to READY, both simulated with those resistors. The highest word line in sleep is taken from time points at most 10 ns apart where nothing switches; at tt it read 24.1 mV with points at most 1 ns apart.
 
 .. list-table:: Wake figures at each corner
    :header-rows: 1

@@ -335,6 +335,12 @@ def wake_bench(tmp_path, wake_reads, wordline_bump=None):
     waves.base["i(vvdd)"] = [(0.0, -0.9e-3)]
     waves.base["i(vvdda)"] = [(0.0, -0.1e-3)]
     waves.pulse("i(vvdd)", edge_of(4) + 7, edge_of(4) + 9, -3e-3)
+    # the pins behind 1 ohm each: VDD falls by 0.9 mV, and by 3.9 mV with the inrush, VDDA by 0.1 mV,
+    # and a deeper dip of VDDA before the wake does not count
+    waves.base["vdd"] = [(0.0, VDD - 0.9e-3)]
+    waves.pulse("vdd", edge_of(4) + 7, edge_of(4) + 9, -3e-3)
+    waves.base["vdda"] = [(0.0, VDD - 0.1e-3)]
+    waves.pulse("vdda", edge_of(1) + 2, edge_of(1) + 4, -20e-3)
     if wordline_bump is not None:
         waves.pulse("wwl2", *wordline_bump)
     return table_of(tmp_path / "wake.dat", waves, end), edge_of(3) + 5
@@ -357,7 +363,7 @@ def test_wake_supply_figures(tmp_path):
     table, _ = wake_bench(tmp_path, [read(0), read(1)])
     result = figures(measure.wake_supply_figures(table, VDD))
     assert result["inrush_ma"] == pytest.approx(4.0, abs=1e-6)
-    assert result["inrush_droop_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert result["inrush_droop_mv"] == pytest.approx(3.9, abs=1e-6)
     assert result["release_delay_ns"] == pytest.approx(8.0, abs=1e-6)
     assert result["release_to_ready_ns"] == pytest.approx(edge_of(5) - 3 - (edge_of(4) + 15), abs=1e-6)
     assert result["sleep_wordline_mv"] == pytest.approx(0.0, abs=1e-6)
@@ -564,7 +570,7 @@ def test_post_scripts(tmp_path):
         "post_function.py": {"bit_errors": 0, "reads": 2, "wordline_faults": 0},
         "post_order.py": {"order_margin_ns": FALLING_MARGIN, "bit_errors": 0},
         "post_wake.py": {"bit_errors": 0, "reads": 3, "sleep_errors": 0, "first_read_ns": 37.0,
-                         "sleep_wordline_mv": 0.0, "inrush_ma": 4.0, "inrush_droop_mv": 4.0,
+                         "sleep_wordline_mv": 0.0, "inrush_ma": 4.0, "inrush_droop_mv": 3.9,
                          "release_delay_ns": 8.0, "release_to_ready_ns": 2.0},
         "post_read_access.py": {"access_ns": 2.7, "access_0after1_ns": 2.7, "access_1after0_ns": 2.0,
                                 "access_1after1_ns": 0.0, "vddp_droop_pct": 0.0},
