@@ -166,13 +166,13 @@ These cases were worked by hand from the plan's figures and the kit's junction p
    * - 1
      - Wake at ss from the retention point. ``bl_on`` rises, and the control block on the rising periphery supply (VDDP) turns the precharge and the cross-coupled write pair on while the parks still hold the 48 bit lines at 0. About 5 mA flows through a 35 to 110 ohm switch and VDDP sits at 66 to 89 % of VDD, so a release that waits for 90 % never comes, READY rises anyway and the first read fails. A comparison of VDDP with VDD would also chatter on the first precharge.
      - high
-     - One always-on release signal gates the parks, the precharge enable and the write pair's supply together. It rises after a latched always-on delay sized at ss, never from a comparison of VDDP with VDD.
-     - The wake bench starts from the retention operating point at every corner and checks its first read. The release signal comes from the latched always-on delay and never from VDDP. Row ``sleep_wordlines`` holds every word line below 0.1 V in sleep and while VDDP falls and rises.
+     - One always-on release signal gates the parks, the precharge enable and the write pair's supply together. It rises after an always-on delay sized at ss, never from a comparison of VDDP with VDD. The delay is a chain of five inverters with 2 um channels on VDD from the sequencer's registered ``bl_on``, not a latch (fifth review, case 4).
+     - The wake bench starts from the retention operating point at every corner and checks its first read. The release signal comes from the always-on delay and never from VDDP. Row ``sleep_wordlines`` holds every word line below 0.1 V in sleep and while VDDP falls and rises.
    * - 2
      - Two macros at 150 to 240 CPU minutes of benches each, with their faults and core configurations, need 350 to 530 CPU minutes, 44 to 66 minutes on 8 cores with perfect packing. The new periphery rows had no CPU estimate, and at ss VDDP would take milliseconds of simulated time to fall by leakage.
      - medium
      - Each configuration has a measured budget of at most 110 CPU minutes with its faults, and no run over 10 minutes. The periphery hazards run as phases of the wake transient, and an always-on pull-down ends the fall of VDDP within about 100 ns. The 10T variant joins ``signoff/`` only once the measured sum fits.
-     - The CI time rows of ``signoff/pending`` (``ci_time_30_min`` and ``persist10t``), and the bench times that ``.ci/run`` prints.
+     - The CI time rows of ``signoff/pending`` (``ci_time_30_min``, ``ci_run_budget`` and ``persist10t``), and the bench and fault times that ``.ci/run`` prints.
 
 Fourth review
 -------------
@@ -233,3 +233,39 @@ These cases came from a reading of the landed netlists, benches and documents.
      - low
      - Routine sizes lost their comments, and long channels, skews, orderings and sizes set by a corner or a budget kept a sentence, in the commit "Keep only the cell comments that explain a hazard or an unusual size". No device, size or connection changed, and the ``keeper_missing`` patch was rebuilt on the new column text.
      - The ``function`` and ``retention`` runs at that commit (crossings record and datasheet), and the core's LVS match in them.
+
+Fifth review
+------------
+
+These cases came from a reading of the periphery change's benches and of the waveforms of the CI run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The leakage bench's 100 ms sleep took steps of up to 1 ms. At tt one step of 117 us left VVDD at 0.930 V and cells 42 mV apart for the rest of the sleep, and the settle times printed at tt, ss and sf were wrong. No check looked at the cells after the entry.
+     - high
+     - The time grid bounds each step after the entry to about 12 % of the time since the entry, the sleep lasts 10 s so that ss settles within it, and the cell states are counted at the end of the sleep too (design failures, section "Cells lost in one long step of the leakage bench's sleep").
+     - Row ``leakage_cell_states`` at every corner, ``tests/test_measure.py`` (cells closed at the end of the sleep, a VVDD that never settles), and the CI run of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time".
+   * - 2
+     - The fault ``clamp_wire`` failed its row only because the leakage run gave no value: the settle measure found no VVDD net and no crossing, so the row's figure was never shown.
+     - medium
+     - The settle time comes from the post script, which gives 0 when VVDD starts within the band and leaves the figure out when the netlist has no VVDD.
+     - ``[[fault]] clamp_wire`` (131,028 % retention leakage at ff in the CI run of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time") and ``tests/test_measure.py``.
+   * - 3
+     - The wake droop through 1 ohm was the peak current times 1 ohm, not a simulation, so it left out the macro's own capacitance.
+     - low
+     - The wake bench feeds VDD and VDDA each through 1 ohm and reads the droop at the pins.
+     - ``tests/test_measure.py`` (droop at the pins within the wake window) and ``signoff sim`` runs of the wake bench at ss and ff (2.78 mV and 5.25 mV).
+   * - 4
+     - The release delay on wake is a chain of inverters from the sequencer's registered ``bl_on``, not a latch in the always-on domain, so a glitch on ``bl_on`` would pass through it.
+     - low
+     - Not changed. ``bl_on`` comes from a flip-flop of the sequencer through a kit buffer and does not feed back from VDDP, so the release cannot chatter on VDDP, which is what the plan's review case 15 asks.
+     - Not tested: no bench puts a glitch on ``bl_on``.
+
