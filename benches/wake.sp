@@ -24,11 +24,10 @@ set xtrtol=7
 * Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
 * tolerances: at ss the first correct read stayed at 69.013 ns.
 option bypass=1
-* The largest step is 10 ns: the bench sleeps for 1 us with the clock stopped before it wakes, and
-* a 1 ns step gave that stretch a quarter of the bench's time points. At ss the first correct read
-* stayed at 69.053 ns, the word lines in sleep moved from 13.749 to 13.790 mV, the inrush from 2.8475
-* to 2.8462 mA and the release delay from 12.663 to 12.844 ns, with 2777 time points against 3949.
-tran 20p {$stop_ns}n 0 10n
+* The largest step stays at 1 ns. With 10 ns and the 1 ohm supplies, the run at tt flipped 12 cells
+* of the words written before the entry within one step while every word line was clamped at 0 V,
+* the bit lines were parked and nothing drove them; with 1 ns the same deck kept every cell.
+tran 20p {$stop_ns}n 0 1n
 
 * starting point: the operating point with the co-simulated sequencer
 let vret = v(xdut.xcore.vvdd)[0]

@@ -184,7 +184,7 @@ The CI run of the commit "State the switch and release timing that the wake benc
 
 1. Function at trtol 7, with the precharge order margin in a short bench at trtol 1. At tt the function bench kept 0 bit errors and 0 word line faults with 7802 time points and 34,035 iterations against 15,719 points at trtol 1, in 729 s. Its order margin at trtol 7 was 0.1101 ns, against 0.1213 ns at trtol 1 in the CI run, so that figure moved to the order bench, which holds the cycles where the function runs found the least margin at every corner (a read of word 15 after word 14 before a write of word 0, and a read of word 0 after a write of word 15). At tt it gave 0.1200 ns in 187 s, 1 % below the function bench's margin at trtol 1, so it still finds the least margin.
 2. Function with a relative tolerance of 2e-3 as well. Both figures stayed at 0 at tt, with 6133 time points and 27,544 iterations, in 773 s beside six runs. A function run therefore still takes 10 to 13 minutes on a loaded machine, over the 10 minutes a run.
-3. Wake with a largest step of 10 ns instead of 1 ns: 2,777 time points against 3,949 at ss, with every figure within 1.4 % there (simulation guide, section "Largest time step"). In the next CI run the highest word line in sleep moved further at the other corners, from 24.1 to 19.8 mV at tt and from 22.4 to 23.8 mV at ff, because the peak is read from fewer time points where nothing switches; row ``sleep_wordlines`` allows 100 mV.
+3. Wake with a largest step of 10 ns instead of 1 ns: 2,777 time points against 3,949 at ss, with every figure within 1.4 % there, and the highest word line in sleep moved from 24.1 to 19.8 mV at tt in the next CI run. The step was taken back. Once the wake bench fed VDD and VDDA through 1 ohm, the CI run of the commit "Feed VDD and VDDA of the wake bench through 1 ohm, and take the wake droop at the pins from the simulation instead of the peak current times 1 ohm" failed row ``sleep_data`` at tt with 12 bit errors in the two words written before the entry. A ``signoff sim`` run with the cells of those words saved showed each flipped cell fall from 1.8 V to 0.06 V within one step of about 0.8 ns, 6 ns after VDDP came back, while every word line sat at 0 V under its clamp, the parks held the bit lines at 0 and the release was still low, so nothing drove them. The same deck with a 1 ns largest step kept every cell and gave the same first correct read (68.529 ns). Cause: a numerical one of the long steps, with device bypass on, not a path in the circuit; it was not narrowed down further.
 4. Leakage with a sine instead of a breakpoint every nanosecond before the entry. Each breakpoint cut the next step to a tenth of the gap, so the grid cost about 4.7 time points a nanosecond; the sine's truncation error holds the steps near 1 ns without breakpoints. At tt and ff every figure stayed within 0.01 % of the 1 ns grid, except the settle time, which moved by 1 % at ff. At fs and ss the periphery's standby current moved by 16 % (1341 to 1127 nA at fs, 0.635 to 0.734 nA at ss) and at ss the array's retention current by 3 %. That current is still falling at the end of the standby window, and it moved by 12 % at tt between trtol 1 and 7 as well, so it depends on the integration of the clocked phases before it; row ``macro_sleep_current`` moved from 2.11 % to 2.37 % at fs and from 1.22 % to 1.11 % at ss, against its 20 % limit. The five corners took 218 to 238 s each, beside four other runs, against 250 to 583 s in the CI run.
 5. The retention bench's 155 runs take about 15 s each, and 11 s of that is the netlist's subcircuit and parameter expansion of the macro's 2,600 kit transistors (``rusage`` of a mismatch sample at ss: 10.9 s of expansion, 3.3 s of analysis). Without ngspice's ``hsa`` behaviour, which signoff sets, the expansion took 200 s. No change was made there.
 

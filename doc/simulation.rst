@@ -184,7 +184,7 @@ The transient benches of the macro limit the internal step to 1 ns. Against a 10
 
 The RBL margin bench allows a step of 1 us, because its 1 ms high phase has no events and its clock edges are breakpoints.
 
-The wake bench allows a step of 10 ns, because it sleeps for 1 us with the clock stopped before it wakes, and with a 1 ns limit that stretch took a quarter of its time points. In ``signoff sim`` runs at ss the first correct read stayed at 69.053 ns, the highest word line in sleep moved from 13.749 to 13.790 mV, the inrush from 2.8475 to 2.8462 mA, the release delay from 12.663 to 12.844 ns (1.4 %) and the release to READY from 27.306 to 27.125 ns, with 2,777 time points against 3,949.
+The wake bench keeps the 1 ns limit. A 10 ns limit cut its time points from 3,949 to 2,777 at ss with every figure within 1.4 %, and it ran so in one CI run. Once the bench fed VDD and VDDA through 1 ohm, the run at tt with the 10 ns limit flipped 12 cells of the two words written before the sleep entry, each within one step of about 0.8 ns during the wake, while every word line was clamped at 0 V, the bit lines were parked and nothing drove the cells. With the 1 ns limit the same deck kept every cell (``signoff sim`` runs at tt; design failures, section "CPU time of the sign-off").
 
 The leakage bench allows a step of 100 ms, because its last phase sleeps for 10 s. Before the entry, a 100 MHz sine on 1 pF that ends 10 ns after the entry holds the steps near 1 ns through its truncation error, and a source that drives nothing sets a time point every nanosecond in the two current windows and 20 points a decade after the entry (design failures, sections "Leakage bench with a 100 ms sleep", "Cells lost in one long step of the leakage bench's sleep" and "CPU time of the sign-off").
 
