@@ -177,7 +177,7 @@ At the cold corners the sleeping array leaks so little that VVDD takes 25 ms (sf
 Periphery switch and wake
 -------------------------
 
-The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the same CI run (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The wake bench feeds VDD and VDDA each through 1 ohm of supply resistance with no decoupling. The inrush is the peak of the VDD and VDDA current together on wake, and the droop is the largest fall of the VDD or VDDA pin below the supply from the wake request to READY, both simulated with those resistors. The highest word line in sleep is taken from time points at most 10 ns apart where nothing switches; at tt it read 24.1 mV with points at most 1 ns apart.
+The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the ``.ci/run`` of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them" (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The wake bench feeds VDD and VDDA each through 1 ohm of supply resistance with no decoupling. The inrush is the peak of the VDD and VDDA current together on wake, and the droop is the largest fall of the VDD or VDDA pin below the supply from the wake request to READY, both simulated with those resistors.
 
 .. list-table:: Wake figures at each corner
    :header-rows: 1
@@ -188,42 +188,42 @@ The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist
      - Release to READY, ns
      - Highest word line in sleep, mV
      - Inrush peak, mA
-     - Droop through 1 ohm, mV
+     - Droop at the pins through 1 ohm, mV
    * - ff, 1.98 V, 70 C
      - 68.27
-     - 6.52
-     - 33.5
-     - 23.8
-     - 5.45
-     - 5.4
+     - 6.67
+     - 33.3
+     - 23.6
+     - 5.40
+     - 5.25
    * - fs, 1.62 V, 70 C
-     - 68.83
-     - 11.02
-     - 29
+     - 68.84
+     - 10.79
+     - 29.2
      - 18.7
-     - 3.19
-     - 3.2
+     - 3.17
+     - 3.04
    * - tt, 1.80 V, 27 C
      - 68.53
-     - 8.55
+     - 8.56
      - 31.4
-     - 19.8
-     - 4.04
-     - 4
+     - 25.5
+     - 4.01
+     - 3.99
    * - sf, 1.62 V, 0 C
-     - 68.74
-     - 11.97
-     - 28
-     - 14.8
-     - 3.13
-     - 3.1
+     - 68.75
+     - 11.85
+     - 28.1
+     - 14.7
+     - 3.10
+     - 2.99
    * - ss, 1.62 V, 0 C
      - 69.05
-     - 12.84
-     - 27.1
-     - 13.8
-     - 2.85
-     - 2.8
+     - 12.65
+     - 27.3
+     - 13.7
+     - 2.83
+     - 2.78
 
 Retention
 ---------

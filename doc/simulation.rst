@@ -163,9 +163,9 @@ Two CI runs of ``.ci/run`` on a clean clone give the bench times below, each on 
 
 The retention and model benches also print the CPU time of their ngspice runs: 33.5 and 15.7 CPU minutes in the second run, against 34.8 and 15.9 run-minutes.
 
-The second run needed 28 % fewer run-minutes than the first, not half, and its longest function run took 10.1 minutes, so the budget of 110 run-minutes a configuration with its faults and 10 minutes a run is not met. It stands in ``signoff/pending`` (``ci_run_budget``), and so does the 30-minute aim of the specification (``ci_time_30_min``). The function runs are bound by their own device evaluation: a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
+A third CI run, of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them", with the wake bench back at a 1 ns step and fed through 1 ohm, took 1977 s of ``make test``, 157.8 run-minutes of benches, 24.3 of faults and 1.5 for the core's configuration, 183.6 in all, and its longest run 9.3 minutes (function 44.4, retention 32.4, wake 25.5, model 15.2, leakage 12.2, order 11.6 run-minutes). The second run needed 28 % fewer run-minutes than the first and the third 33 % fewer, not half, and the second run's longest function run took 10.1 minutes, so the budget of 110 run-minutes a configuration with its faults and 10 minutes a run is not met. It stands in ``signoff/pending`` (``ci_run_budget``), and so does the 30-minute aim of the specification (``ci_time_30_min``). The function runs are bound by their own device evaluation: a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
 
-On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the second run's 196.5 run-minutes would take about 98 minutes, plus a few minutes of layout, tests and flow; that is an estimate from the run-minutes, not a run.
+On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the third run's 183.6 run-minutes would take about 92 minutes, plus a few minutes of layout, tests and flow; that is an estimate from the run-minutes, not a run.
 
 Simulator settings
 ------------------

@@ -26,7 +26,7 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-The figures below come from the `.ci/run` of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" on a clean clone (`make test` took 2245 s on 8 cores). The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the five planted faults of the macro failed their rows:
+The figures below come from the `.ci/run` of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them" on a clean clone (`make test` took 1977 s on 8 cores). The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the five planted faults of the macro failed their rows:
 
 - `keeper_missing`: -56.3 mV of RBL margin at sf;
 - `clamp_wire`: 131,028 % retention leakage at ff (in the CI run before it, the leakage run gave no value, because its VVDD settle measure found no net and no crossing with VVDD tied to VDDA; the settle time has since moved to the post script, design failures, section "Leakage bench without a settle crossing");
@@ -52,7 +52,7 @@ The layout fault `header_source_on_vvdd` failed LVS of the core. The datasheet g
 | Write margin, mV (at least 100) | 706 | 543 | 868 | 748 | 443 |
 | Bit errors after a 1 us sleep, all 16 words (0) | 0 | 0 | 0 | 0 | 0 |
 | Wake request to first correct read, ns (at most 100 at ss) | | 69.1 | | | |
-| Highest word line in sleep, through VDDP's fall and rise, mV (at most 100) | 19.8 | 13.8 | 23.8 | 14.8 | 18.7 |
+| Highest word line in sleep, through VDDP's fall and rise, mV (at most 100) | 25.5 | 13.7 | 23.6 | 14.7 | 18.7 |
 | RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 921.2 | 899.6 | |
 | Read access, ns (at most 5, stretch 3.2; behind the switch at most 1.625) | | 1.525 (0 C), 1.506 (70 C) | | | |
 | VDDP below VDD in the worst access cycle, % (at most 5) | | 4.32 (0 C), 4.63 (70 C) | | | |
@@ -83,7 +83,7 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 CI runs `.ci/run`, which checks that these tools are installed, runs `make test` and then prints each bench's run time. Each configuration in `signoff/` ends its log with a verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`make test` took longer than the specification's 30-minute aim on 8 cores in every CI run with the present benches: 2245 s (37.4 minutes) in the run above, against 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). The benches of `signoff/persist8t.toml` took 165.9 run-minutes and its planted faults 29.3, and `signoff/persist8t_core.toml` 1.3, 196.5 in all, against 272.8 in the run before; the aim of half of that, at most 110 run-minutes a configuration with its faults and no run over 10 minutes, is not met yet (`signoff/pending`, rows `ci_run_budget` and `ci_time_30_min`). On a machine with 2 cores, `make test` runs two simulations at once and would take about 196.5 / 2 = 98 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run. While you design, run one bench at one corner instead:
+`make test` took longer than the specification's 30-minute aim on 8 cores in every CI run with the present benches: 1977 s (33.0 minutes) in the run above, against 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). In the run above the benches of `signoff/persist8t.toml` took 157.8 run-minutes and its planted faults 24.3, and `signoff/persist8t_core.toml` 1.5, 183.6 in all, against 272.8 in the run before, and the longest run took 9.3 minutes (a function run). The aim of half of 272.8, and of at most 110 run-minutes a configuration with its faults, is not met yet (`signoff/pending`, rows `ci_run_budget` and `ci_time_30_min`). On a machine with 2 cores, `make test` runs two simulations at once and would take about 183.6 / 2 = 92 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run.
 
 ```
 signoff sim signoff/persist8t.toml function --corner tt
