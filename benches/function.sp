@@ -20,10 +20,11 @@ set xtrtol=7
 * Device bypass skips the evaluation of a transistor whose voltages have not moved beyond the
 * tolerances: at tt the order margin moved from 0.120944 ns to 0.120923 ns, and a run took 1142 s
 * against 1300 s without it.
-* A relative tolerance of 2e-3 instead of 1e-3 (3.6 mV at 1.8 V) left both figures at 0 at tt and
-* took 27,544 Newton iterations over 6133 time points, against 34,035 over 7802.
-option bypass=1 reltol=2e-3
-tran 20p {$stop_ns}n 0 1n
+* A relative tolerance of 3e-3 (5.4 mV at 1.8 V) and a largest step of 2 ns left both figures at 0
+* at tt and sf, and took 23,333 Newton iterations over 4830 time points at tt, against 27,544 over
+* 6133 with 2e-3 and 1 ns, and 34,035 over 7802 with ngspice's default of 1e-3.
+option bypass=1 reltol=3e-3
+tran 20p {$stop_ns}n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(clk) v(ce) v(we) v(ready) v(sleep) v(a0) v(a1) v(a2) v(a3)

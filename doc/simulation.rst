@@ -180,7 +180,7 @@ Every bench of ``signoff/persist8t.toml`` uses the KLU sparse solver (``options 
 Largest time step
 ~~~~~~~~~~~~~~~~~
 
-The transient benches of the macro limit the internal step to 1 ns. Against a 100 ps limit, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in ``signoff sim`` runs on the extracted core. On the first cut of the macro the 1 ns limit brought the function bench at tt from 13.7 to 8.7 minutes and the wake bench at ss from 15.3 to 8.0 minutes, with the same figures. A looser limit gave no shorter function run, because the clock and data edges set the steps there. In plain ``ngspice -b`` runs at tt of the deck that signoff wrote for the CI run of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", a limit of 2 ns and 5 ns gave 15,406 and 15,324 time points and took 1294 and 1310 s, against 15,719 time points at 1 ns.
+The transient benches of the macro limit the internal step to 1 ns, except the function bench (2 ns, section "Relative tolerance") and the RBL margin and leakage benches (below). Against a 100 ps limit, read access at ss moved by 0.2 % (1.4766 ns against 1.4800 ns at 0 C) and power at tt by 0.02 % (0.16098 mW against 0.16102 mW), in ``signoff sim`` runs on the extracted core. On the first cut of the macro the 1 ns limit brought the function bench at tt from 13.7 to 8.7 minutes and the wake bench at ss from 15.3 to 8.0 minutes, with the same figures. A looser limit gave no shorter function run, because the clock and data edges set the steps there. In plain ``ngspice -b`` runs at tt of the deck that signoff wrote for the CI run of the commit "State which runs the bypass and trtol comments of the wake and power decks come from", a limit of 2 ns and 5 ns gave 15,406 and 15,324 time points and took 1294 and 1310 s, against 15,719 time points at 1 ns. At trtol 7 and a relative tolerance of 2e-3, a 2 ns limit at tt gave 5740 time points and 26,379 iterations against 6133 and 27,544 at 1 ns.
 
 The RBL margin bench allows a step of 1 us, because its 1 ms high phase has no events and its clock edges are breakpoints.
 
@@ -256,7 +256,7 @@ Every ``signoff sim`` run above simulated the extracted core.
 Relative tolerance
 ~~~~~~~~~~~~~~~~~~
 
-The function bench alone runs at a relative tolerance of 2e-3 instead of 1e-3, because its figures are bit errors and word line faults. At tt both stayed at 0, with 27,544 Newton iterations over 6133 time points against 34,035 over 7802 (``signoff sim`` at tt, design failures, section "CPU time of the sign-off").
+The function bench alone runs at a relative tolerance of 3e-3 instead of 1e-3, with a largest step of 2 ns instead of 1 ns, because its figures are bit errors and word line faults. Both stayed at 0 at tt and at sf, with 23,333 Newton iterations over 4830 time points at tt, against 27,544 over 6133 at 2e-3 and 1 ns, and 34,035 over 7802 at 1e-3 and 1 ns (``signoff sim`` runs at tt and sf, design failures, section "CPU time of the sign-off"). The wake bench keeps 1e-3: at 2e-3 its run at ss read 6 bit errors after the sleep, and its highest word line in sleep at tt moved from 25.5 to 19.0 mV.
 
 Device bypass
 ~~~~~~~~~~~~~
