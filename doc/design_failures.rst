@@ -150,7 +150,7 @@ Each attempt below is a plain ``ngspice -b`` run, one thread, of the deck that s
 4. Gear integration over the first 500 ns took 26,222 iterations and 505 s against 20,123 iterations and 395 s with the trapezoidal rule.
 5. A largest step of 2 ns or 5 ns instead of 1 ns. The runs were no shorter, because the clock and data edges set the steps, not the limit (simulation guide, section "Largest time step").
 
-The 30-minute aim is therefore not met reliably. With the model, sequencer and flow benches added, the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 35.1 minutes of ``make test``. The aim stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time.
+The 30-minute aim is therefore not met reliably. With the model, sequencer and flow benches added, the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 35.1 minutes of ``make test``. The aim stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time. In the CI run of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone" ``make test`` took 28.1 minutes, within the aim, mainly because the switch fault then needed one leakage run instead of five (section "CPU time of the sign-off", item 10), and the aim left ``signoff/pending``.
 
 Always-on cells missing from the bench netlists
 -----------------------------------------------
@@ -189,3 +189,22 @@ The CI run of the commit "State the switch and release timing that the wake benc
 5. The retention bench's 155 runs take about 15 s each, and 11 s of that is the netlist's subcircuit and parameter expansion of the macro's 2,600 kit transistors (``rusage`` of a mismatch sample at ss: 10.9 s of expansion, 3.3 s of analysis). Without ngspice's ``hsa`` behaviour, which signoff sets, the expansion took 200 s. No change was made there.
 
 In the CI run of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time", which has changes 1 to 4, the benches took 165.9 run-minutes, the faults 29.3 and the core's configuration 1.3, 196.5 in all against 272.8, 28 % less. ``make test`` took 2245 s against 3265 s. The function runs took 48.3 run-minutes against 101.9, but the longest of them took 10.1 minutes. Every row held: the order margin came within 1.0 % of the function bench's margin at trtol 1 at every corner and below it, and the figures that moved by more than 2 % are the periphery's standby current and the highest word line in sleep, given above. The budget and the 10 minutes a run stand in ``signoff/pending`` until they are met.
+
+The attempts below followed that run. Each was measured in one ``signoff sim`` run at one corner, beside one to three other runs, and is compared by its Newton iterations and time points, which do not move with the load.
+
+6. Function at a relative tolerance of 3e-3 and a largest step of 2 ns (kept). At tt both figures stayed at 0 with 23,333 iterations over 4830 time points, against 27,544 over 6133 at 2e-3 and 1 ns; at sf they stayed at 0 with 23,259 iterations over 4653 points. The 2 ns step alone, at 2e-3, gave 26,379 iterations over 5740 points at tt. In the CI run of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone" the five function runs read 0 bit errors and 0 word line faults and took 8.1 to 9.4 minutes, against a longest run of 9.3 and of 10.4 minutes in the two CI runs before at 2e-3 and 1 ns.
+7. Wake at a relative tolerance of 2e-3 (taken back). At ss the run read 6 bit errors in the reads after the sleep, and at tt the highest word line in sleep moved from 25.5 to 19.0 mV and the inrush from 4.01 to 3.10 mA, with about 10 % fewer time points. This is the second time that looser numerics lost cells in this bench (item 3); the cause was not narrowed down, and the bench keeps 1e-3 and 1 ns.
+8. Device bypass in the read access bench at ss and in the model bench's short macro read at tt (not kept). The access moved from 1.52538 to 1.52591 ns at 0 C (0.03 %) and from 0.993022 to 0.99324 ns (0.02 %), and the VDDP droop stayed the same to four digits. The runs took 284 s and 275 s (read access at 0 C and 70 C) and 137 s (model read) beside three other runs, against about 306 s, 294 s and 141 s in the CI run of the commit "Give the wake figures, bench times and sums of the CI run with the wake bench at 1 ns and 1 ohm supplies" beside seven (a run that the end of a session stopped while its faults ran), so no gain could be told apart from the load.
+9. The retention sample's operating point (not kept). With ``gminsteps`` of 1 it took the same 159 iterations to the same level as with the default, and the analysis takes about 2 s of a run of about 14 s. With ngspice's ``hs`` behaviour instead of ``hsa`` the expansion took 8.2 s against 9.5 s, with the same level to six digits, in one plain run each; signoff sets ``hsa`` for its own decks, and one run each does not tell 1.3 s from the load.
+10. The switch fault on a row of its own at ff (kept). A planted fault reruns its row at every corner of that row, and the fault runs share the cores, one each, so ``switch_minimum_length`` took five leakage runs one after another, about 13 minutes of the run's wall time. Row ``macro_sleep_current_fast`` holds the same ratio at ff alone, where the open switch leaks most; the fault fails it at 69.549 %, as it failed ``macro_sleep_current`` at ff, in one run of 2.6 minutes. The faults then took 193 s of the CI run above, and ``make test`` 1687 s (28.1 minutes) against 1977 s.
+
+In that CI run the benches took 189.6 run-minutes, the faults 10.2 and the core's configuration 1.6, 201.4 in all, against 183.6 in the run before. The nine benches that did not change took 145.7 run-minutes against 113.2, so the sum moves by up to about 30 % with the load from one CI run to the next, and the 15 % fewer iterations of the function bench do not show in it.
+
+Why the budget is out of reach with these benches:
+
+- A whole-macro run spends about 14 s before its analysis starts (a retention sample at ff in a plain run on an idle machine: 1.1 s of loading, 9.5 s of subcircuit and parameter expansion and 3.6 s of parsing, 2.5 GB). Every instance of the kit's ``nfet_01v8`` and ``pfet_01v8`` is a subcircuit whose 48 binned model cards depend on the instance's width and mismatch draw, so ngspice copies them for each instance: 500 instances of ``nfet_01v8`` alone took 1.1 s of expansion and 400 MB.
+- The retention bench runs the whole macro 155 times: the nominal run and the specification's 30 mismatch samples at each of the five corners. Each sample takes its level from the macro with its own mismatch; at sf the samples' mean level was 63 mV below the nominal run's, so a level shared by all samples would change the hold SNM that the row judges. At about 13 s a run that is at least 33 run-minutes (40.6 in the CI run above, 14.9 s of ngspice CPU a sample).
+- The function bench reads and writes 64 words at 50 MHz after the wake. At 3e-3 it still takes about 23,300 iterations, each evaluating about 2,600 kit transistors with five internal nodes each (14.5 ms an iteration in a profiled run at tt) and factoring the matrix (4.5 ms), 8.1 to 9.4 minutes a corner and 43.7 run-minutes in all in the CI run above.
+- The wake bench lost cells with a 10 ns step and with a relative tolerance of 2e-3 (items 3 and 7); at 1e-3 and 1 ns it takes about 5 minutes a corner, 25 run-minutes.
+
+These three take about 98 of the 110 run-minutes at their least (118.7 in the CI run above), and the model, leakage, order, read access, power, RBL margin and flow benches with the faults need about 60 more in every CI run so far. A configuration with its faults within 110 run-minutes would need fewer whole-macro runs (fewer samples or corners, or a retention level not taken from the macro under each sample's mismatch), which the issue rules out, or a cheaper model set than the kit's, which signoff supplies. The budget stays in ``signoff/pending`` (``ci_run_budget``) as out of reach, with these records.

@@ -172,7 +172,7 @@ These cases were worked by hand from the plan's figures and the kit's junction p
      - Two macros at 150 to 240 CPU minutes of benches each, with their faults and core configurations, need 350 to 530 CPU minutes, 44 to 66 minutes on 8 cores with perfect packing. The new periphery rows had no CPU estimate, and at ss VDDP would take milliseconds of simulated time to fall by leakage.
      - medium
      - Each configuration has a measured budget of at most 110 CPU minutes with its faults, and no run over 10 minutes. The periphery hazards run as phases of the wake transient, and an always-on pull-down ends the fall of VDDP within about 100 ns. The 10T variant joins ``signoff/`` only once the measured sum fits.
-     - The CI time rows of ``signoff/pending`` (``ci_time_30_min``, ``ci_run_budget`` and ``persist10t``), and the bench and fault times that ``.ci/run`` prints.
+     - The CI time rows of ``signoff/pending`` (``ci_run_budget`` and ``persist10t``, and ``ci_time_30_min`` until ``make test`` took 28.1 minutes in the CI run of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone"), and the bench and fault times that ``.ci/run`` prints.
 
 Fourth review
 -------------

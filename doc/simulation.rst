@@ -45,73 +45,99 @@ The Makefile sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which puts ngspice'
 Bench times
 -----------
 
-Two CI runs of ``.ci/run`` on a clean clone give the bench times below, each on 8 cores. The run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" took 3265 s (54.4 minutes) of ``make test``, and the run of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" took 2245 s (37.4 minutes). The second run has the function bench at trtol 7 with the order margin in the order bench, the wake bench with a 10 ns step, and the leakage bench with a sine in place of a breakpoint every nanosecond before the entry and a 10 s sleep after it (design failures, section "CPU time of the sign-off"). Each time is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. ``.ci/run`` prints them with ``benches/bench_times.py``; for the first run the faults' times were taken from the same file times in its faults' run folders, because the script printed no fault times then.
+Three CI runs of ``.ci/run`` on a clean clone give the bench times below, each on 8 cores (the third run, between them, is given in the text after the table). The run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" took 3265 s (54.4 minutes) of ``make test``, and the run of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" took 2245 s (37.4 minutes). The second run has the function bench at trtol 7 with the order margin in the order bench, the wake bench with a 10 ns step, and the leakage bench with a sine in place of a breakpoint every nanosecond before the entry and a 10 s sleep after it (design failures, section "CPU time of the sign-off"). The fourth run, of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone", took 1687 s (28.1 minutes); it has the wake bench back at a 1 ns step and fed through 1 ohm, the function bench at a relative tolerance of 3e-3 with a 2 ns step, and the switch fault judged at ff alone. Each time is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. ``.ci/run`` prints them with ``benches/bench_times.py``; for the first run the faults' times were taken from the same file times in its faults' run folders, because the script printed no fault times then.
 
-.. list-table:: Run minutes in the two CI runs
+.. list-table:: Run minutes in three CI runs
    :header-rows: 1
 
    * - Bench
      - Runs
      - First run
      - Second run
+     - Fourth run
      - Longest run in the second, minutes
+     - Longest run in the fourth, minutes
    * - function
      - 5
      - 101.9
      - 48.3
+     - 43.7
      - 10.1
+     - 9.4
    * - retention
      - 155
      - 39.1
      - 34.8
+     - 40.6
+     - 0.4
      - 0.4
    * - wake
      - 5
      - 28.2
      - 23.6
+     - 34.4
      - 4.7
+     - 7.1
    * - model
      - 5
      - 17.3
      - 15.9
+     - 19.1
      - 3.3
+     - 4.0
    * - leakage
      - 5
      - 23.2
      - 12.9
+     - 15.7
      - 2.7
+     - 3.5
    * - order
      - 5
      -
      - 12.3
+     - 14.2
      - 2.6
+     - 3.0
    * - read_access
      - 2
      - 10.4
      - 9.5
+     - 11.8
      - 4.8
+     - 5.9
    * - power
      - 1
      - 4.2
      - 3.9
+     - 4.7
      - 3.9
+     - 4.7
    * - rbl_margin
      - 2
      - 3.8
      - 3.5
+     - 4.0
      - 1.8
+     - 2.0
    * - flow
      - 1
      - 1.1
      - 1.0
+     - 1.2
      - 1.0
+     - 1.2
    * - write_margin
      - 5
      - 0.1
      - 0.1
+     - 0.1
+     - 0.0
      - 0.0
    * - sequencer
      - 1
+     - 0.0
+     - 0.0
      - 0.0
      - 0.0
      - 0.0
@@ -119,29 +145,41 @@ Two CI runs of ``.ci/run`` on a clean clone give the bench times below, each on 
      -
      - 229.3
      - 165.9
+     - 189.6
      -
-   * - Fault switch_minimum_length: leakage at every corner
-     - 5
+     -
+   * - Fault switch_minimum_length: leakage at every corner, at ff alone in the fourth
+     - 5 (1 in the fourth)
      - 32.7
      - 21.6
+     - 2.6
      - 6.7
+     - 2.6
    * - Fault clamp_wire: leakage at ff
      - 1
      - 4.9
      - 2.8
+     - 2.7
      - 2.8
+     - 2.7
    * - Fault clamp_wire_model: model at ff
      - 1
      - 2.8
+     - 3.1
+     - 3.1
      - 3.1
      - 3.1
    * - Fault keeper_missing: rbl_margin at sf
      - 1
      - 1.6
      - 1.7
+     - 1.8
      - 1.7
+     - 1.8
    * - Fault wake_cycles_zero: sequencer
      - 1
+     - 0.0
+     - 0.0
      - 0.0
      - 0.0
      - 0.0
@@ -149,23 +187,31 @@ Two CI runs of ``.ci/run`` on a clean clone give the bench times below, each on 
      -
      - 42.0
      - 29.3
+     - 10.2
+     -
      -
    * - core_leakage (core configuration)
      - 1
      - 1.4
      - 1.3
+     - 1.6
      - 1.3
+     - 1.6
    * - All configurations with their faults
      -
      - 272.8
      - 196.5
+     - 201.4
+     -
      -
 
-The retention and model benches also print the CPU time of their ngspice runs: 33.5 and 15.7 CPU minutes in the second run, against 34.8 and 15.9 run-minutes.
+The retention and model benches also print the CPU time of their ngspice runs: 33.5 and 15.7 CPU minutes in the second run, against 34.8 and 15.9 run-minutes, and 39.0 and 18.9 CPU minutes in the fourth, against 40.6 and 19.1.
 
-A third CI run, of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them", with the wake bench back at a 1 ns step and fed through 1 ohm, took 1977 s of ``make test``, 157.8 run-minutes of benches, 24.3 of faults and 1.5 for the core's configuration, 183.6 in all, and its longest run 9.3 minutes (function 44.4, retention 32.4, wake 25.5, model 15.2, leakage 12.2, order 11.6 run-minutes). The second run needed 28 % fewer run-minutes than the first and the third 33 % fewer, not half, and the second run's longest function run took 10.1 minutes, so the budget of 110 run-minutes a configuration with its faults and 10 minutes a run is not met. It stands in ``signoff/pending`` (``ci_run_budget``), and so does the 30-minute aim of the specification (``ci_time_30_min``). The function runs are bound by their own device evaluation: a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
+A third CI run, of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them", with the wake bench back at a 1 ns step and fed through 1 ohm, took 1977 s of ``make test``, 157.8 run-minutes of benches, 24.3 of faults and 1.5 for the core's configuration, 183.6 in all, and its longest run 9.3 minutes (function 44.4, retention 32.4, wake 25.5, model 15.2, leakage 12.2, order 11.6 run-minutes). The second run needed 28 % fewer run-minutes than the first and the third 33 % fewer, not half, and the second run's longest function run took 10.1 minutes, so the budget of 110 run-minutes a configuration with its faults and 10 minutes a run is not met. It stands in ``signoff/pending`` (``ci_run_budget``), and so did the 30-minute aim of the specification (``ci_time_30_min``) until the fourth run. The function runs are bound by their own device evaluation: a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
 
-On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the third run's 183.6 run-minutes would take about 92 minutes, plus a few minutes of layout, tests and flow; that is an estimate from the run-minutes, not a run.
+In the fourth run ``make test`` took 1687 s, the benches 189.6 run-minutes, the faults 10.2 and the core's configuration 1.6, 201.4 in all, and the longest run 9.4 minutes (function at ff; the five function runs took 8.1 to 9.4 minutes). Its faults took 193 s of the run's wall time against about 10 minutes before, because the switch fault needs one leakage run instead of five. The function bench took 15 % fewer Newton iterations than in the third run, yet the sum rose from 183.6 to 201.4: the benches that did not change took 8 to 35 % longer a run (retention 40.6 against 32.4, wake 34.4 against 25.5, model 19.1 against 15.2 run-minutes), and the retention bench's own CPU time rose from 33.5 to 39.0 minutes with the same decks. The nine benches that did not change took 145.7 run-minutes against 113.2, 29 % more. A run's time therefore depends on what shares the machine with it, and the sum is not a measure of a change that moves it by less than that. The budget of 110 run-minutes a configuration with its faults is not met; design failures, section "CPU time of the sign-off", gives why the present benches can't reach it.
+
+On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the fourth run's 201.4 run-minutes would take about 101 minutes, plus a few minutes of layout, tests and flow; that is an estimate from the run-minutes, not a run.
 
 Simulator settings
 ------------------

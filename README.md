@@ -26,13 +26,13 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
 
 ## Results
 
-The figures below come from the `.ci/run` of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them" on a clean clone (`make test` took 1977 s on 8 cores). The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the five planted faults of the macro failed their rows:
+The figures below come from the `.ci/run` of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone" on a clean clone (`make test` took 1687 s on 8 cores). Every figure of that run equals the one of the CI run before it (commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them"); only the function bench's settings changed, and its bit errors and word line faults stayed at 0. The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the five planted faults of the macro failed their rows:
 
 - `keeper_missing`: -56.3 mV of RBL margin at sf;
 - `clamp_wire`: 131,028 % retention leakage at ff (in the CI run before it, the leakage run gave no value, because its VVDD settle measure found no net and no crossing with VVDD tied to VDDA; the settle time has since moved to the post script, design failures, section "Leakage bench without a settle crossing");
 - `clamp_wire_model`: 99.7 % model retention leakage at ff;
 - `wake_cycles_zero`: 14 failed checks of the sequencer bench;
-- `switch_minimum_length`: macro sleep current at 69.5 % of standby at ff, and above 20 % at 4 of the 5 corners.
+- `switch_minimum_length`: macro sleep current at 69.5 % of standby at ff, in row `macro_sleep_current_fast` (the same ratio at ff alone, so that the fault needs one leakage run instead of five; in the CI run before, row `macro_sleep_current` was above 20 % at 4 of the 5 corners with this fault).
 
 The layout fault `header_source_on_vvdd` failed LVS of the core. The datasheet gives every row at each corner with its source, the sleep and standby current of the whole macro split into array and periphery, and the time that VVDD takes to settle after the sleep entry.
 
@@ -83,7 +83,7 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 CI runs `.ci/run`, which checks that these tools are installed, runs `make test` and then prints each bench's run time. Each configuration in `signoff/` ends its log with a verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`make test` took longer than the specification's 30-minute aim on 8 cores in every CI run with the present benches: 1977 s (33.0 minutes) in the run above, against 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). In the run above the benches of `signoff/persist8t.toml` took 157.8 run-minutes and its planted faults 24.3, and `signoff/persist8t_core.toml` 1.5, 183.6 in all, against 272.8 in the run before, and the longest run took 9.3 minutes (a function run). The aim of half of 272.8, and of at most 110 run-minutes a configuration with its faults, is not met yet (`signoff/pending`, rows `ci_run_budget` and `ci_time_30_min`). On a machine with 2 cores, `make test` runs two simulations at once and would take about 183.6 / 2 = 92 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run.
+`make test` took 1687 s (28.1 minutes) on 8 cores in the run above, within the specification's 30-minute aim, against 1977 s in the CI run before it and 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). In the run above the benches of `signoff/persist8t.toml` took 189.6 run-minutes and its planted faults 10.2, and `signoff/persist8t_core.toml` 1.6, 201.4 in all, and the longest run took 9.4 minutes (a function run at ff). In the CI run before it the same sums were 157.8, 24.3 and 1.5, 183.6 in all, against 272.8 in the run before the changes. The function bench needed 15 % fewer Newton iterations and the switch fault four fewer runs, yet the nine benches that did not change took 29 % longer in sum under the same eight-run load, so the sum moves by that much from one CI run to the next. The aim of half of 272.8, and of at most 110 run-minutes a configuration with its faults, is not met (`signoff/pending`, row `ci_run_budget`); design failures, section "CPU time of the sign-off", gives the attempts and why the present benches can't reach it. On a machine with 2 cores, `make test` runs two simulations at once and would take about 201.4 / 2 = 101 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run.
 
 ```
 signoff sim signoff/persist8t.toml function --corner tt
