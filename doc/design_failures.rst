@@ -207,4 +207,4 @@ Why the budget is out of reach with these benches:
 - The function bench reads and writes 64 words at 50 MHz after the wake. At 3e-3 it still takes about 23,300 iterations, each evaluating about 2,600 kit transistors with five internal nodes each (14.5 ms an iteration in a profiled run at tt) and factoring the matrix (4.5 ms), 8.1 to 9.4 minutes a corner and 43.7 run-minutes in all in the CI run above.
 - The wake bench lost cells with a 10 ns step and with a relative tolerance of 2e-3 (items 3 and 7); at 1e-3 and 1 ns it takes about 5 minutes a corner, 25 run-minutes.
 
-These three take about 98 of the 110 run-minutes at their least (118.7 in the CI run above), and the model, leakage, order, read access, power, RBL margin and flow benches with the faults need about 60 more in every CI run so far. A configuration with its faults within 110 run-minutes would need fewer whole-macro runs (fewer samples or corners, or a retention level not taken from the macro under each sample's mismatch), which the issue rules out, or a cheaper model set than the kit's, which signoff supplies. The budget stays in ``signoff/pending`` (``ci_run_budget``) as out of reach, with these records.
+These three take about 98 of the 110 run-minutes at their least (118.7 in the CI run above), and the model, leakage, order, read access, power, RBL margin and flow benches with the faults need about 60 more in every CI run so far. Without the retention bench at all, the other benches and the faults took 159.2 run-minutes in the CI run above and 149.7 in the run before it, so no change to the retention bench alone could bring the configuration within 110. A configuration with its faults within 110 run-minutes would need fewer whole-macro runs (fewer samples or corners, or a retention level not taken from the macro under each sample's mismatch), which the issue rules out, or a cheaper model set than the kit's, which signoff supplies. The budget stays in ``signoff/pending`` (``ci_run_budget``) as out of reach, with these records.
