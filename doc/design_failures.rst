@@ -150,7 +150,7 @@ Each attempt below is a plain ``ngspice -b`` run, one thread, of the deck that s
 4. Gear integration over the first 500 ns took 26,222 iterations and 505 s against 20,123 iterations and 395 s with the trapezoidal rule.
 5. A largest step of 2 ns or 5 ns instead of 1 ns. The runs were no shorter, because the clock and data edges set the steps, not the limit (simulation guide, section "Largest time step").
 
-The 30-minute aim is therefore not met reliably. With the model, sequencer and flow benches added, the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 35.1 minutes of ``make test``. The aim stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time. In the CI run of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone" ``make test`` took 28.1 minutes, within the aim, mainly because the switch fault then needed one leakage run instead of five (section "CPU time of the sign-off", item 10), and the aim left ``signoff/pending``.
+The 30-minute aim is therefore not met reliably. With the model, sequencer and flow benches added, the CI run of the commit "Add the timed model with its parameter bench, the sequencer bench and reset test, the stock flow of the sequencer, the wake_cycles_zero fault and the datasheet text" took 35.1 minutes of ``make test``. The aim stays in ``signoff/pending`` with these records, and the CI log prints each bench's run time. In the CI run of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone" ``make test`` took 28.1 minutes, within the aim (21.2 minutes in the next CI run, with the same decks), mainly because the switch fault then needed one leakage run instead of five (section "CPU time of the sign-off", item 10), and the aim left ``signoff/pending``.
 
 Always-on cells missing from the bench netlists
 -----------------------------------------------
@@ -198,13 +198,13 @@ The attempts below followed that run. Each was measured in one ``signoff sim`` r
 9. The retention sample's operating point (not kept). With ``gminsteps`` of 1 it took the same 159 iterations to the same level as with the default, and the analysis takes about 2 s of a run of about 14 s. With ngspice's ``hs`` behaviour instead of ``hsa`` the expansion took 8.2 s against 9.5 s, with the same level to six digits, in one plain run each; signoff sets ``hsa`` for its own decks, and one run each does not tell 1.3 s from the load.
 10. The switch fault on a row of its own at ff (kept). A planted fault reruns its row at every corner of that row, and the fault runs share the cores, one each, so ``switch_minimum_length`` took five leakage runs one after another, about 13 minutes of the run's wall time. Row ``macro_sleep_current_fast`` holds the same ratio at ff alone, where the open switch leaks most; the fault fails it at 69.549 %, as it failed ``macro_sleep_current`` at ff, in one run of 2.6 minutes. The faults then took 193 s of the CI run above, and ``make test`` 1687 s (28.1 minutes) against 1977 s.
 
-In that CI run the benches took 189.6 run-minutes, the faults 10.2 and the core's configuration 1.6, 201.4 in all, against 183.6 in the run before. The nine benches that did not change took 145.7 run-minutes against 113.2, so the sum moves by up to about 30 % with the load from one CI run to the next, and the 15 % fewer iterations of the function bench do not show in it.
+In that CI run the benches took 189.6 run-minutes, the faults 10.2 and the core's configuration 1.6, 201.4 in all, against 183.6 in the run before. The nine benches that did not change took 145.7 run-minutes against 113.2, and the 15 % fewer iterations of the function bench do not show in the sum. The next CI run, of the commit "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget", ran the same decks and gave the same figures, and took 1271 s of ``make test``, 138.7 run-minutes of benches, 9.3 of faults and 1.3 for the core's configuration, 149.3 in all, with its longest run at 6.9 minutes (function at ff). The retention bench's ngspice CPU time was 10.5 s a sample there against 14.9 s in the run before, with the same decks, so the machine itself ran about a quarter faster. The sum therefore moves by up to about 30 % from one CI run to the next, and a change smaller than that can't be told from it. Against the 272.8 run-minutes of the reference run, 149.3 is 45 % less, not half.
 
-Why the budget is out of reach with these benches:
+Why the budget of 110 run-minutes is out of reach with these benches:
 
-- A whole-macro run spends about 14 s before its analysis starts (a retention sample at ff in a plain run on an idle machine: 1.1 s of loading, 9.5 s of subcircuit and parameter expansion and 3.6 s of parsing, 2.5 GB). Every instance of the kit's ``nfet_01v8`` and ``pfet_01v8`` is a subcircuit whose 48 binned model cards depend on the instance's width and mismatch draw, so ngspice copies them for each instance: 500 instances of ``nfet_01v8`` alone took 1.1 s of expansion and 400 MB.
-- The retention bench runs the whole macro 155 times: the nominal run and the specification's 30 mismatch samples at each of the five corners. Each sample takes its level from the macro with its own mismatch; at sf the samples' mean level was 63 mV below the nominal run's, so a level shared by all samples would change the hold SNM that the row judges. At about 13 s a run that is at least 33 run-minutes (40.6 in the CI run above, 14.9 s of ngspice CPU a sample).
-- The function bench reads and writes 64 words at 50 MHz after the wake. At 3e-3 it still takes about 23,300 iterations, each evaluating about 2,600 kit transistors with five internal nodes each (14.5 ms an iteration in a profiled run at tt) and factoring the matrix (4.5 ms), 8.1 to 9.4 minutes a corner and 43.7 run-minutes in all in the CI run above.
-- The wake bench lost cells with a 10 ns step and with a relative tolerance of 2e-3 (items 3 and 7); at 1e-3 and 1 ns it takes about 5 minutes a corner, 25 run-minutes.
+- A whole-macro run spends about 10 to 15 s before its analysis starts (a retention sample at ff in a plain run on an idle machine: 1.1 s of loading, 9.5 s of subcircuit and parameter expansion and 3.6 s of parsing, 2.5 GB). Every instance of the kit's ``nfet_01v8`` and ``pfet_01v8`` is a subcircuit whose 48 binned model cards depend on the instance's width and mismatch draw, so ngspice copies them for each instance: 500 instances of ``nfet_01v8`` alone took 1.1 s of expansion and 400 MB.
+- The retention bench runs the whole macro 155 times: the nominal run and the specification's 30 mismatch samples at each of the five corners. Each sample takes its level from the macro with its own mismatch; at sf the samples' mean level was 63 mV below the nominal run's, so a level shared by all samples would change the hold SNM that the row judges. It took 28.8 and 40.6 run-minutes in the last two CI runs (10.5 and 14.9 s of ngspice CPU a sample).
+- The function bench reads and writes 64 words at 50 MHz after the wake. At 3e-3 it still takes about 23,300 iterations, each evaluating about 2,600 kit transistors with five internal nodes each (14.5 ms an iteration in a profiled run at tt) and factoring the matrix (4.5 ms); it took 32.8 and 43.7 run-minutes in the last two CI runs.
+- The wake bench lost cells with a 10 ns step and with a relative tolerance of 2e-3 (items 3 and 7); at 1e-3 and 1 ns it took 25.1 and 34.4 run-minutes in the last two CI runs.
 
-These three take about 98 of the 110 run-minutes at their least (118.7 in the CI run above), and the model, leakage, order, read access, power, RBL margin and flow benches with the faults need about 60 more in every CI run so far. Without the retention bench at all, the other benches and the faults took 159.2 run-minutes in the CI run above and 149.7 in the run before it, so no change to the retention bench alone could bring the configuration within 110. A configuration with its faults within 110 run-minutes would need fewer whole-macro runs (fewer samples or corners, or a retention level not taken from the macro under each sample's mismatch), which the issue rules out, or a cheaper model set than the kit's, which signoff supplies. The budget stays in ``signoff/pending`` (``ci_run_budget``) as out of reach, with these records.
+These three took 86.7 run-minutes in the faster of the last two CI runs and 118.7 in the slower. Without the retention bench at all, the other benches and the faults took 119.2, 159.2 and 149.7 run-minutes in the last three CI runs, so no change to the retention bench alone could bring the configuration within 110; of the others, the order, read access and model benches keep trtol 1 because their timing figures move with it (simulation guide, section "Truncation tolerance"). A configuration with its faults within 110 run-minutes would need fewer whole-macro runs (fewer samples or corners, or a retention level not taken from the macro under each sample's mismatch), which would drop part of what the rows judge, or a cheaper model set than the kit's, which signoff supplies. The budget stays in ``signoff/pending`` (``ci_run_budget``) as out of reach, with these records.
