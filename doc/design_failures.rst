@@ -193,7 +193,7 @@ In the CI run of the commit "Halve the function bench's time steps at trtol 7 wi
 The attempts below followed that run. Each was measured in one ``signoff sim`` run at one corner, beside one to three other runs, and is compared by its Newton iterations and time points, which do not move with the load.
 
 6. Function at a relative tolerance of 3e-3 and a largest step of 2 ns (kept). At tt both figures stayed at 0 with 23,333 iterations over 4830 time points, against 27,544 over 6133 at 2e-3 and 1 ns; at sf they stayed at 0 with 23,259 iterations over 4653 points. The 2 ns step alone, at 2e-3, gave 26,379 iterations over 5740 points at tt. In the CI run of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone" the five function runs read 0 bit errors and 0 word line faults and took 8.1 to 9.4 minutes, against a longest run of 9.3 and of 10.4 minutes in the two CI runs before at 2e-3 and 1 ns.
-7. Wake at a relative tolerance of 2e-3 (taken back). At ss the run read 6 bit errors in the reads after the sleep, and at tt the highest word line in sleep moved from 25.5 to 19.0 mV and the inrush from 4.01 to 3.10 mA, with about 10 % fewer time points. This is the second time that looser numerics lost cells in this bench (item 3); the cause was not narrowed down, and the bench keeps 1e-3 and 1 ns.
+7. Wake at a relative tolerance of 2e-3 (taken back). At ss the run read 6 bit errors in the reads after the sleep, and at tt the highest word line in sleep moved from 25.5 to 19.0 mV and the inrush from 4.01 to 3.10 mA, with 12 to 13 % fewer accepted time points (3429 against 3962 at ss, 3537 against 4008 at tt). This is the second time that looser numerics lost cells in this bench (item 3); the cause was not narrowed down, and the bench keeps 1e-3 and 1 ns.
 8. Device bypass in the read access bench at ss and in the model bench's short macro read at tt (not kept). The access moved from 1.52538 to 1.52591 ns at 0 C (0.03 %) and from 0.993022 to 0.99324 ns (0.02 %), and the VDDP droop stayed the same to four digits. The runs took 284 s and 275 s (read access at 0 C and 70 C) and 137 s (model read) beside three other runs, against about 306 s, 294 s and 141 s in the CI run of the commit "Give the wake figures, bench times and sums of the CI run with the wake bench at 1 ns and 1 ohm supplies" beside seven (a run that the end of a session stopped while its faults ran), so no gain could be told apart from the load.
 9. The retention sample's operating point (not kept). With ``gminsteps`` of 1 it took the same 159 iterations to the same level as with the default, and the analysis takes about 2 s of a run of about 14 s. With ngspice's ``hs`` behaviour instead of ``hsa`` the expansion took 8.2 s against 9.5 s, with the same level to six digits, in one plain run each; signoff sets ``hsa`` for its own decks, and one run each does not tell 1.3 s from the load.
 10. The switch fault on a row of its own at ff (kept). A planted fault reruns its row at every corner of that row, and the fault runs share the cores, one each, so ``switch_minimum_length`` took five leakage runs one after another, about 13 minutes of the run's wall time. Row ``macro_sleep_current_fast`` holds the same ratio at ff alone, where the open switch leaks most; the fault fails it at 69.549 %, as it failed ``macro_sleep_current`` at ff, in one run of 2.6 minutes. The faults then took 193 s of the CI run above, and ``make test`` 1687 s (28.1 minutes) against 1977 s.
