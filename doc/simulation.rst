@@ -209,7 +209,7 @@ The retention and model benches also print the CPU time of their ngspice runs: 3
 
 A third CI run, of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them", with the wake bench back at a 1 ns step and fed through 1 ohm, took 1977 s of ``make test``, 157.8 run-minutes of benches, 24.3 of faults and 1.5 for the core's configuration, 183.6 in all, and its longest run 9.3 minutes (function 44.4, retention 32.4, wake 25.5, model 15.2, leakage 12.2, order 11.6 run-minutes). The second run needed 28 % fewer run-minutes than the first and the third 33 % fewer, not half, and the second run's longest function run took 10.1 minutes, so the budget of 110 run-minutes a configuration with its faults and 10 minutes a run is not met. It stands in ``signoff/pending`` (``ci_run_budget``), and so did the 30-minute aim of the specification (``ci_time_30_min``) until the fourth run. The function runs are bound by their own device evaluation: a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
 
-In the fourth run ``make test`` took 1687 s, the benches 189.6 run-minutes, the faults 10.2 and the core's configuration 1.6, 201.4 in all, and the longest run 9.4 minutes (function at ff; the five function runs took 8.1 to 9.4 minutes). Its faults took 193 s of the run's wall time against about 10 minutes before, because the switch fault needs one leakage run instead of five. The function bench took 15 % fewer Newton iterations than in the third run, yet the sum rose from 183.6 to 201.4: the benches that did not change took 8 to 35 % longer a run (retention 40.6 against 32.4, wake 34.4 against 25.5, model 19.1 against 15.2 run-minutes), and the retention bench's own CPU time rose from 33.5 to 39.0 minutes with the same decks. The nine benches that did not change took 145.7 run-minutes against 113.2, 29 % more. A run's time therefore depends on what shares the machine with it, and the sum is not a measure of a change that moves it by less than that. A fifth CI run, of the commit "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget", ran the same decks as the fourth with the same figures, and took 1271 s of ``make test``, 138.7 run-minutes of benches (function 32.8, retention 28.8, wake 25.1, model 13.8, leakage 11.6, order 10.8, read access 8.5), 9.3 of faults and 1.3 for the core's configuration, 149.3 in all, with its longest run at 6.9 minutes; the retention bench's ngspice CPU time was 10.5 s a sample against 14.9 s in the fourth run. The budget of 110 run-minutes a configuration with its faults is not met; design failures, section "CPU time of the sign-off", gives why the present benches can't reach it.
+In the fourth run ``make test`` took 1687 s, the benches 189.6 run-minutes, the faults 10.2 and the core's configuration 1.6, 201.4 in all, and the longest run 9.4 minutes (function at ff; the five function runs took 8.1 to 9.4 minutes). Its faults took 193 s of the run's wall time against about 10 minutes before, because the switch fault needs one leakage run instead of five. The function bench took 15 % fewer Newton iterations than in the third run, yet the sum rose from 183.6 to 201.4: the benches that did not change took 8 to 35 % longer a run (retention 40.6 against 32.4, wake 34.4 against 25.5, model 19.1 against 15.2 run-minutes), and the retention bench's own CPU time rose from 33.5 to 39.0 minutes with the same decks. The nine benches that did not change took 145.7 run-minutes against 113.2, 29 % more. A run's time therefore depends on what shares the machine with it, and the sum is not a measure of a change that moves it by less than that. A fifth CI run, of the commit "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget", ran the same decks as the fourth with the same figures, and took 1271 s of ``make test``, 138.7 run-minutes of benches (function 32.8, retention 28.8, wake 25.1, model 13.8, leakage 11.6, order 10.8, read access 8.5), 9.3 of faults and 1.3 for the core's configuration, 149.3 in all, with its longest run at 6.9 minutes; the retention bench's ngspice CPU time was 10.5 s a sample against 14.9 s in the fourth run. A sixth, of the commit "Give the CI run of the same decks that took 21.2 minutes and 149.3 run-minutes, and the budget analysis with both runs", ran the same decks again with the same figures and took 1555 s of ``make test`` and 184.7 run-minutes in all (function 37.4, retention 35.0, wake 32.7), with its longest run at 8.1 minutes. The budget of 110 run-minutes a configuration with its faults is not met; design failures, section "CPU time of the sign-off", gives why the present benches can't reach it.
 
 On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the fifth and fourth runs' 149.3 and 201.4 run-minutes would take about 75 to 101 minutes, plus a few minutes of layout, tests and flow; that is an estimate from the run-minutes, not a run.
 

@@ -83,7 +83,7 @@ make test   # measurement tests, signoff run on each configuration, then the pen
 
 CI runs `.ci/run`, which checks that these tools are installed, runs `make test` and then prints each bench's run time. Each configuration in `signoff/` ends its log with a verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`make test` took 1687 s (28.1 minutes) on 8 cores in the run above, within the specification's 30-minute aim, against 1977 s in the CI run before it and 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). In the run above the benches of `signoff/persist8t.toml` took 189.6 run-minutes and its planted faults 10.2, and `signoff/persist8t_core.toml` 1.6, 201.4 in all, and the longest run took 9.4 minutes (a function run at ff). In the CI run before it the same sums were 157.8, 24.3 and 1.5, 183.6 in all, against 272.8 in the run before the changes. The function bench needed 15 % fewer Newton iterations and the switch fault four fewer runs, yet the nine benches that did not change took 29 % longer in sum under the same eight-run load, so the sum moves by that much from one CI run to the next. The next CI run, of the commit "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget", ran the same decks with the same figures and took 1271 s (21.2 minutes) of `make test`, 138.7 run-minutes of benches, 9.3 of faults and 1.3 for the core's configuration, 149.3 in all, with its longest run at 6.9 minutes. The aim of half of 272.8, and of at most 110 run-minutes a configuration with its faults, is not met (`signoff/pending`, row `ci_run_budget`); design failures, section "CPU time of the sign-off", gives the attempts and why the present benches can't reach it. On a machine with 2 cores, `make test` runs two simulations at once and would take about 149.3 / 2 = 75 to 201.4 / 2 = 101 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run.
+`make test` took 1687 s (28.1 minutes) on 8 cores in the run above, within the specification's 30-minute aim, against 1977 s in the CI run before it and 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). In the run above the benches of `signoff/persist8t.toml` took 189.6 run-minutes and its planted faults 10.2, and `signoff/persist8t_core.toml` 1.6, 201.4 in all, and the longest run took 9.4 minutes (a function run at ff). In the CI run before it the same sums were 157.8, 24.3 and 1.5, 183.6 in all, against 272.8 in the run before the changes. The function bench needed 15 % fewer Newton iterations and the switch fault four fewer runs, yet the nine benches that did not change took 29 % longer in sum under the same eight-run load, so the sum moves by that much from one CI run to the next. The next CI run, of the commit "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget", ran the same decks with the same figures and took 1271 s (21.2 minutes) of `make test`, 138.7 run-minutes of benches, 9.3 of faults and 1.3 for the core's configuration, 149.3 in all, with its longest run at 6.9 minutes. A third CI run of the same decks, of the commit "Give the CI run of the same decks that took 21.2 minutes and 149.3 run-minutes, and the budget analysis with both runs", took 1555 s of `make test` and 184.7 run-minutes in all (183.4 for `signoff/persist8t.toml` with its faults), with its longest run at 8.1 minutes and the same figures. The aim of half of 272.8, and of at most 110 run-minutes a configuration with its faults, is not met (`signoff/pending`, row `ci_run_budget`); design failures, section "CPU time of the sign-off", gives the attempts and why the present benches can't reach it. On a machine with 2 cores, `make test` runs two simulations at once and would take about 149.3 / 2 = 75 to 201.4 / 2 = 101 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run.
 
 ```
 signoff sim signoff/persist8t.toml function --corner tt
