@@ -48,5 +48,6 @@ let standby_na = standby * 1e9
 echo "vvdd_standby_v = $&vvdd_standby"
 echo "standby_na = $&standby_na"
 echo "ratio_pct = $&ratio"
+rusage space
 .endc
 .end

@@ -53,5 +53,6 @@ echo "macro_ratio_pct = $&macro_ratio"
 * netlist has
 set filetype=ascii
 write leakage.raw
+rusage space
 .endc
 .end

@@ -10,7 +10,7 @@ vvdd vdd 0 {vdd}
 vrbl rbl 0 dc {vdd} pwl(0 {vdd} 0.5n {vdd} {0.5n + vdd * 1n} 0)
 vcell rbl cell_rbl 0
 vrwl rwl 0 0
-xcol rbl wbl wblb d q pre_n wd_en latch_en latch_en_n release_n out_en vdd 0 persist_column
+xcol rbl wbl wblb d q pre_n wd_en latch_en latch_en_n release_n out_en park isolate vdd 0 persist_column_tile
 
 * hold precharge off, the write pair supplied, the latch open and the output enabled
 vpre pre_n 0 {vdd}
@@ -19,6 +19,8 @@ vlatch_n latch_en_n 0 0
 vout_en out_en 0 {vdd}
 vwrite wd_en 0 0
 vrelease_n release_n 0 0
+vpark park 0 0
+visolate isolate 0 0
 vdata d 0 0
 vwbl wbl 0 {vdd}
 vwblb wblb 0 {vdd}

@@ -17,9 +17,26 @@ vrelease_n release_n 0 0
 vout_en out_en 0 {vdd}
 vaddress address 0 0
 xctl clk ce we ready release_n pre_n rd_en wr_en wd_en latch_en latch_en_n vdd 0 persist_control
-xdec address address address address rd_en wr_en
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 persist_row_decoder
+xdec address address address address low0 low1 low2 low3 high0 high1 high2 high3 vdd 0 persist_predecoder
+
+* every row tile, so rd_en and the predecoded lines carry their real loads; the clamps stay off
+vclamp clamp 0 0
+xword0 rwl0 wwl0 low0 high0 rd_en wr_en clamp vdd 0 persist_row_tile
+xword1 rwl1 wwl1 low1 high0 rd_en wr_en clamp vdd 0 persist_row_tile
+xword2 rwl2 wwl2 low2 high0 rd_en wr_en clamp vdd 0 persist_row_tile
+xword3 rwl3 wwl3 low3 high0 rd_en wr_en clamp vdd 0 persist_row_tile
+xword4 rwl4 wwl4 low0 high1 rd_en wr_en clamp vdd 0 persist_row_tile
+xword5 rwl5 wwl5 low1 high1 rd_en wr_en clamp vdd 0 persist_row_tile
+xword6 rwl6 wwl6 low2 high1 rd_en wr_en clamp vdd 0 persist_row_tile
+xword7 rwl7 wwl7 low3 high1 rd_en wr_en clamp vdd 0 persist_row_tile
+xword8 rwl8 wwl8 low0 high2 rd_en wr_en clamp vdd 0 persist_row_tile
+xword9 rwl9 wwl9 low1 high2 rd_en wr_en clamp vdd 0 persist_row_tile
+xword10 rwl10 wwl10 low2 high2 rd_en wr_en clamp vdd 0 persist_row_tile
+xword11 rwl11 wwl11 low3 high2 rd_en wr_en clamp vdd 0 persist_row_tile
+xword12 rwl12 wwl12 low0 high3 rd_en wr_en clamp vdd 0 persist_row_tile
+xword13 rwl13 wwl13 low1 high3 rd_en wr_en clamp vdd 0 persist_row_tile
+xword14 rwl14 wwl14 low2 high3 rd_en wr_en clamp vdd 0 persist_row_tile
+xword15 rwl15 wwl15 low3 high3 rd_en wr_en clamp vdd 0 persist_row_tile
 
 * load RWL0 with its extracted wire and the other 15 cells of word 0, each holding 1
 cw_rwl0 rwl0 0 {rwl_wire_ff * 1f}
@@ -40,7 +57,9 @@ xrow14 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
 xrow15 0 rwl0 0 0 vdd vdd 0 vdd persist_bitcell8t
 
 * attach column 0, the extracted core's share of RBL0, the cell that holds 1 and the output pin load
-xcol rbl0 wbl0 wblb0 data q0 pre_n wd_en latch_en latch_en_n release_n out_en vdd 0 persist_column
+xcol rbl0 wbl0 wblb0 data q0 pre_n wd_en latch_en latch_en_n release_n out_en park isolate vdd 0 persist_column_tile
+vpark park 0 0
+visolate isolate 0 0
 vdata data 0 0
 cw_rbl0 rbl0 0 {rbl_core_ff * 1f}
 xcell wwl0 rwl0 wbl0 wblb0 rbl0 vdd 0 vdd persist_bitcell8t

@@ -23,5 +23,6 @@ meas tran idda avg i(vvdda) from={$from_ns}n to={$to_ns}n
 meas tran supply find v(vdd) at={$from_ns}n
 let power = -(idd + idda) * supply * 1000
 echo "power_mw = $&power"
+rusage space
 .endc
 .end

@@ -12,7 +12,7 @@ persist8t RBL margin: a read of 0 with the clock held high for 1 ms at the fast 
 * A spare column with every control off has RBL ramped slowly during the long read.
 vtrip_rbl trip_rbl 0 pwl(0 0 {ramp_start_ns * 1e-9} 0 {ramp_stop_ns * 1e-9} {vdd})
 vtrip_off trip_off 0 0
-xtrip trip_rbl vdd vdd trip_off trip_q vdd trip_off trip_off vdd trip_off trip_off vdd vss persist_column
+xtrip trip_rbl vdd vdd trip_off trip_q vdd trip_off trip_off vdd trip_off trip_off trip_off trip_off vdd vss persist_column_tile
 
 .control
 * The 1 ms high phase has no events, so the step may grow there; the edges are breakpoints.
@@ -38,5 +38,6 @@ let margin = (rbl_min - trip_v) * 1000
 echo "rbl_min_v = $&rbl_min"
 echo "trip_v = $&trip_v"
 echo "margin_mv = $&margin"
+rusage space
 .endc
 .end

@@ -18,5 +18,6 @@ wrdata read_access.dat v(clk) v(ce) v(we) v(ready) v(sleep) v(a0) v(a1) v(a2) v(
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.vddp)
+rusage space
 .endc
 .end

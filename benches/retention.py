@@ -62,7 +62,8 @@ def main():
 
     # report the CPU time of both decks, which the CI log sums per bench
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"retention: ngspice used {usage.ru_utime + usage.ru_stime:.1f} s of CPU", file=sys.stderr)
+    print(f"retention: ngspice used {usage.ru_utime + usage.ru_stime:.1f} s of CPU and "
+          f"peaked at {usage.ru_maxrss / 1024:.1f} MB resident", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -24,5 +24,6 @@ dc vwbl $&supply 0 -1m
 meas dc trip_v find v(wbl) when v(xcell.q)=$half_level fall=1
 let margin = trip_v * 1000
 echo "margin_mv = $&margin"
+rusage space
 .endc
 .end

@@ -35,31 +35,35 @@ def main(path):
         "xswitch bl_on release switch_off vddp vdd vss persist_periphery_switch",
         "xalways bl_on out_en switch_off vddp release clamp park release_n isolate vdd vss persist_always_on",
     ]
-    for word in range(WORDS):
-        lines.append(f"xclamp{word} rwl{word} wwl{word} clamp vss persist_wordline_clamp")
-    for bit in range(BITS):
-        lines.append(f"xpark{bit} rbl{bit} wbl{bit} wblb{bit} q{bit} park isolate vss persist_bitline_park")
     lines += [
         "",
-        "* control and decoder on VDDP",
+        "* control and predecoder on VDDP",
         "xctl clk ce we ready release_n pre_n rd_en wr_en wd_en latch_en latch_en_n vddp vss persist_control",
-        f"xdec {bus('a', 4)} rd_en wr_en {bus('rwl', WORDS)} {bus('wwl', WORDS)} vddp vss persist_row_decoder",
+        f"xdec {bus('a', 4)} {bus('low', 4)} {bus('high', 4)} vddp vss persist_predecoder",
+        "",
+        "* row tiles on VDDP, with the word line clamps",
+    ]
+    for word in range(WORDS):
+        lines.append(f"xrow{word} rwl{word} wwl{word} low{word % 4} high{word // 4} rd_en wr_en clamp vddp vss "
+                     "persist_row_tile")
+    lines += [
         "",
         "* array",
         f"xcore {bus('wwl', WORDS)} {bus('rwl', WORDS)} {bus('wbl', BITS)} {bus('wblb', BITS)} "
         f"{bus('rbl', BITS)} hdr_gate vdda vssa persist8t_core",
         "",
-        "* columns on VDDP",
+        "* column tiles on VDDP, with the bit line parks and Q isolation",
     ]
     for bit in range(BITS):
         lines.append(f"xcol{bit} rbl{bit} wbl{bit} wblb{bit} d{bit} q{bit} pre_n wd_en latch_en "
-                     "latch_en_n release_n out_en vddp vss persist_column")
+                     "latch_en_n release_n out_en park isolate vddp vss persist_column_tile")
     lines += [
         "",
         "* sequencer net wires, 60 um each",
+        "* out_en's run along the column strip is drawn in the tiles, and 1 um is left to reach it.",
         "cw_hdr_gate hdr_gate 0 12f",
         "cw_bl_on bl_on 0 12f",
-        "cw_out_en out_en 0 12f",
+        "cw_out_en out_en 0 0.2f",
         "cw_ready ready 0 12f",
         ".ends persist8t",
         "",

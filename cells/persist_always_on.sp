@@ -94,8 +94,10 @@ xisolate_p isolate out_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244
 xvddp_down vddp switch_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * wire loads, 0.2 fF/um
-cw_clamp clamp 0 28f
-cw_park park 0 14f
-cw_release_n release_n 0 14f
-cw_isolate isolate 0 12f
+* The row and column tiles draw each line's run along its strip (76.6 um of clamp, 59.2 um of
+* the others), so only the route from this block to the strip is estimated here.
+cw_clamp clamp 0 12.7f
+cw_park park 0 2.2f
+cw_release_n release_n 0 2.2f
+cw_isolate isolate 0 0.2f
 .ends persist_always_on

@@ -61,8 +61,9 @@ xwrite_select_e write_select_lower we_n write_select_upper vdd sky130_fd_pr__pfe
 xwrite_select_f write_select ce_n write_select_lower vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 
 * gate the read phase
-xread_phase_n_a read_phase_n clk_row read_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xread_phase_n_b read_phase_n_stack read_select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* 3 um pull-downs, because read_phase_n drives the wide rd_en and latch_en drivers.
+xread_phase_n_a read_phase_n clk_row read_phase_n_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xread_phase_n_b read_phase_n_stack read_select vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xread_phase_n_c read_phase_n clk_row vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xread_phase_n_d read_phase_n read_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -73,9 +74,11 @@ xwrite_phase_n_c write_phase_n clk_row vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0
 xwrite_phase_n_d write_phase_n write_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * drive the phase enables
-* The 5 um pull-ups charge 16 row gates and 8 fF in the 0.4 ns budget.
-xdrive_rd_en_n rd_en read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xdrive_rd_en_p rd_en read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
+* The 10 um pull-up of rd_en charges 16 row gates and the row tiles' 41 fF of extracted wire, so
+* that the read access at ss stays within its limit.
+xdrive_rd_en_n rd_en read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xdrive_rd_en_p rd_en read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58
+* The write phase has the cycle's low half to spare, so wr_en keeps 5 um.
 xdrive_wr_en_n wr_en write_phase_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xdrive_wr_en_p wr_en write_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
 
@@ -107,13 +110,8 @@ xprecharge_e precharge_lower clk_early precharge_upper vdd sky130_fd_pr__pfet_01
 xprecharge_f precharge clk_late precharge_lower vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
 * drive pre_n
-* The 10 um pull-up turns 48 precharge gates off before any word line reaches 10 %.
-xdrive_pre_n_n pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-xdrive_pre_n_p pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58
-
-* estimate wire loads to 16 columns at the drawn 3.70 um cell pitch, 0.2 fF/um
-cw_pre_n pre_n 0 11.8f
-cw_wd_en wd_en 0 11.8f
-cw_latch_en latch_en 0 11.8f
-cw_latch_en_n latch_en_n 0 11.8f
+* The 16 um pull-up turns 48 precharge gates and the column tiles' 59 fF of extracted wire off
+* before any word line reaches 10 %, with rd_en's faster driver.
+xdrive_pre_n_n pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xdrive_pre_n_p pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.640 as=4.640 pd=32.58 ps=32.58
 .ends persist_control

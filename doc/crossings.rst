@@ -51,7 +51,7 @@ The slow and cold crossing is the ss corner of the persist8t configuration on tr
 
 ``read_access`` runs at 0 C and at 70 C unless ``--at temp=`` fixes one, so the temperature is fixed at the first three crossings. At ss it keeps both temperatures of its row.
 
-For the wire-load crossing, every estimated ``cw_*`` capacitor of the periphery (in ``cells/persist_column.sp``, ``cells/persist_control.sp`` and ``cells/persist_row_decoder.sp``, and the four that ``cells/gen_top.py`` writes into ``cells/persist8t.sp``) is scaled by 0.8 for the ss run and by 1.2 for the ff runs, and ``make cells/persist8t.sp`` regenerates the top netlist. The core's wires come from its extraction and are not scaled. ``signoff sim`` copies the netlists into each run's folder while it sets the run up, so you can check the scaled values in ``run.sp`` and ``cells.spice`` there. Restore the committed netlists with ``git checkout`` and ``make`` afterwards, because this edit is never committed.
+For the wire-load crossing, every estimated ``cw_*`` capacitor of the periphery (in ``cells/persist_column.sp``, ``cells/persist_control.sp`` and ``cells/persist_row_decoder.sp`` as they stood then, and the four that ``cells/gen_top.py`` writes into ``cells/persist8t.sp``; the column and row tiles have since lost theirs to extraction) is scaled by 0.8 for the ss run and by 1.2 for the ff runs, and ``make cells/persist8t.sp`` regenerates the top netlist. The core's wires come from its extraction and are not scaled. ``signoff sim`` copies the netlists into each run's folder while it sets the run up, so you can check the scaled values in ``run.sp`` and ``cells.spice`` there. Restore the committed netlists with ``git checkout`` and ``make`` afterwards, because this edit is never committed.
 
 Results
 -------

@@ -174,6 +174,8 @@ The table gives the current of the whole macro (VDD and VDDA together, without t
 
 At the cold corners the sleeping array leaks so little that VVDD takes 25 ms (sf) and 375 ms (ss) to reach its level: a sleep shorter than that draws more than the table's sleep current. The periphery's standby current is still falling at the end of its window, and it depends on how the clocked phases before it are integrated: it moved by 12 % at tt between trtol 1 and 7, and by 16 % at fs and ss when the bench's time steps changed (design failures, section "CPU time of the sign-off"). Take it to within about 20 %. The array's currents moved by 3 % at most.
 
+The table leaves out the sequencer's own logic. The benches co-simulate it through ``d_cosim``, which draws no current, so only its four output cells on VDD are simulated as transistors. By the kit's Liberty the 31 cells of the sequencer's netlist from the stock flow leak about 0.09 nA at tt, 25 C, 1.80 V and 234 nA at ff, 100 C, 1.95 V (the sum of each cell's ``cell_leakage_power``, divided by the supply). The sleeping array draws 0.16 nA at tt and 26.6 nA at ff, 70 C, so at ff the sequencer may leak several times more than the array. The Liberty has no ff corner at 70 C, and at 100 C it overstates the leakage of the table's ff corner. Added whole to the macro's sleep current at ff, the estimate would raise the sleep over standby ratio from 0.45 % to about 4.4 %, still within the 20 % limit. A transistor-level figure of the sequencer in sleep comes with the corner block, where its cells join the macro.
+
 Periphery switch and wake
 -------------------------
 
@@ -252,12 +254,74 @@ Each row of the specification and of the project is given below with its figure 
 
 .. include:: datasheet_figures.rst
 
-Area
-----
+Layout
+------
 
-The core (the 16 x 16 array and its header) is drawn in Magic from the kit's device generators. The bit cell is drawn once, with its two half cells as mirror images, and is placed 16 x 16 with rows mirrored in pairs that share the VDDA tap and n-well. The header (the 8 um switch as eight 1 um fingers, and the clamp) is placed below the array, and VVDD, VSSA and VDDA run as metal2 spines on the left. The core measures 63.00 um by 83.54 um, 5,263 um2 (signoff's ``persist8t_core.area_um2``, from the layout), and the bit cell 3.70 um by 4.79 um (17.7 um2).
+The core (the 16 x 16 array and its header) and the two periphery tiles that touch it are drawn in Magic from the kit's device generators, each by a short script that shares one file of drawing procedures. The bit cell is drawn once, with its two half cells as mirror images, and is placed 16 x 16 with rows mirrored in pairs that share the VDDA tap and n-well. The header (the 8 um switch as eight 1 um fingers, and the clamp) is placed below the array, and VVDD, VSSA and VDDA run as metal2 spines on the left. The bit lines leave the array's top edge on metal2 and the word lines its right edge on metal1, and the tiles abut those edges.
 
-The periphery is not drawn, so the whole macro's area is an estimate. The periphery holds about 940 transistors (16 columns of 32, a row decoder of 320, the control block of 80 and the sequencer's buffers). At the density of the drawn core, 2.56 um2 a transistor, that is about 2,400 um2. The sequencer's cells take 393 um2 in the stock flow's layout. The whole macro is therefore estimated at about 8,100 um2.
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Placed
+     - Size, um
+     - Area, um2
+   * - Core (``persist8t_core``)
+     - once
+     - 63.00 x 83.54
+     - 5,263
+   * - Bit cell
+     - 256 times, in the core
+     - 3.70 x 4.79
+     - 17.7
+   * - Column tile (``persist_column_tile``)
+     - 16 times on the top edge, at the 3.70 um pitch, never mirrored
+     - 3.70 x 22.04
+     - 81.6 (1,305 for the strip)
+   * - Row tile (``persist_row_tile``)
+     - 16 times on the right edge, at the 4.79 um pitch, odd rows flipped
+     - 15.65 x 4.79
+     - 75.0 (1,199 for the strip)
+
+Sizes come from the drawing scripts' fixed outlines; signoff's ``persist8t_core.area_um2`` gives the core's area from its layout. The row tile's ``area_um2`` (80.05 um2) is larger than its outline because its n-well and p-tap implant run past the top and bottom edges into the row above and below, as the core's do.
+
+.. image:: tiles_layout.png
+   :alt: Three column tiles on the core's top edge and four row tiles on its right edge, at the core's top right corner
+
+The column tile holds one bit's read and write circuits. The read path sits at the array edge, so RBL stays short: the RBL precharge, the keeper and the sense inverter, then the read latch, the output gate and the Q driver with the Q isolation device beside it. The write side (the bit-line precharge, the cross-coupled write pair and its supply device, the data inverter, the write pull-downs and the WBL and WBLB parks) sits above it, and Q and D leave at the top edge on metal2. The control lines cross the tile on metal3 at one track each, and VDDP and VSS run as 1 um metal3 rails, so 16 abutted tiles join them. The tile holds no metal4. The row tile holds the RWL and WWL clamps at the array edge, then the two drivers and the two row gates. rd_en, wr_en, clamp and eight tracks for the predecoded lines cross it on metal2, and each row takes its two predecoded lines through a via at the crossing of its ``low`` and ``high`` stubs, which the assembly draws.
+
+The read path's nets were budgeted from ``signoff extract`` of the column tile, against the wire loads that the schematic carried before the tile was drawn (totals of each net's extracted capacitance, couplings included):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate, fF
+     - Extracted tile, fF
+   * - RBL (in the tile; the core adds 17.6 fF)
+     - 2.0
+     - 2.05
+   * - sense
+     - 0.6
+     - 2.16
+   * - latch
+     - 0.6
+     - 1.25
+   * - latch_n
+     - 0.6
+     - 1.51
+   * - out_n
+     - 0.6
+     - 1.31
+   * - Q
+     - 1.0
+     - 2.90
+
+The tile's own row ``column_rbl_to_q`` (RBL at half supply to Q at half supply into a kit inverter and 10 fF) gives 0.517 ns at ss on the extracted tile, against 0.467 ns for the schematic without wire. The extracted rows also load rd_en with 41 fF and pre_n with 59 fF of wire in all 16 tiles, against estimates of 8 fF and 11.8 fF, so their drivers in the control block were widened (design failures, section "Read access on the first drawn column tile").
+
+VDDP reaches the columns along the column tiles' metal3 rail, which is 59.2 um long and 1 um wide: 59.2 squares, or 2.78 ohm at Magic's 0.047 ohm a square. About 3 mA of precharge current flows in the worst access cycle. Spread evenly along the rail and fed from the corner at one end, it drops 3 mA x 2.78 ohm / 2 = 4.2 mV at the far column, which the capacitance-only extraction does not show. A metal4 strap 5 um wide over the column strip (11.8 squares, 0.56 ohm) in parallel with the rail gives 0.46 ohm and 0.7 mV. Switch fingers in every column tile (three of 5 um) would instead need a VDD rail and a VDD n-well, 1.27 um from the VDDP well, in every tile. The column tile therefore carries the rail and leaves its metal4 free, and the assembly draws the strap. VSS has the same rail and the same strap. DROOP_SENTENCE
+
+The corner block (control, the predecoders, the always-on cells, the periphery switch and the sequencer's cells) is not drawn yet. The drawn core and tiles take 7,767 um2. The corner holds about 230 transistors, about 600 um2 at the core's density of 2.56 um2 a transistor, and the sequencer's cells take 393 um2 in the stock flow's layout, so the whole macro is estimated at about 8,800 um2 before the assembly sets its outline.
 
 Timed model
 -----------

@@ -208,3 +208,19 @@ Why the budget of 110 run-minutes is out of reach with these benches:
 - The wake bench lost cells with a 10 ns step and with a relative tolerance of 2e-3 (items 3 and 7); at 1e-3 and 1 ns it took 25.1 and 34.4 run-minutes in the last two CI runs.
 
 These three took 86.7 run-minutes in the faster of the last two CI runs and 118.7 in the slower. Without the retention bench at all, the other benches and the faults took 119.2, 159.2 and 149.7 run-minutes in the last three CI runs, so no change to the retention bench alone could bring the configuration within 110; of the others, the order, read access and model benches keep trtol 1 because their timing figures move with it (simulation guide, section "Truncation tolerance"). A configuration with its faults within 110 run-minutes would need fewer whole-macro runs (fewer samples or corners, or a retention level not taken from the macro under each sample's mismatch), which would drop part of what the rows judge, or a cheaper model set than the kit's, which signoff supplies. The budget stays in ``signoff/pending`` (``ci_run_budget``) as out of reach, with these records.
+
+Read access on the first drawn column tile
+------------------------------------------
+
+The first cut of the column tile (3.70 um by 23.60 um) followed the plan's order to the letter: the read path at the array edge, the write side above it, and the output gate and Q driver at the top, beside Q. The latch node then ran about 14 um on metal2 from the latch to the output gate. Its extraction gave 4.15 fF of wire on the latch node and 2.06 fF on sense, against the schematic's estimates of 0.6 fF each, and the tile's own row ``column_rbl_to_q`` gave 0.636 ns at ss against 0.467 ns for the schematic without wire. A ``signoff sim`` run of the read access bench at ss on the extracted core and first-cut tiles gave 1.755 ns at 0 C, against the project's limit of 1.625 ns and 1.525 ns with the periphery at schematic.
+
+The second cut (3.70 um by 21.60 um) puts the whole read path together at the array edge: precharge, keeper and sense inverter, then the latch, the output gate and the Q driver with the Q isolation beside it. The write side sits above, and Q runs up on metal2 to the top edge, where the 2 um Q driver can afford the wire. The latch node fell to 1.25 fF and ``column_rbl_to_q`` to 0.550 ns at ss. With all wire on the six read nets removed, the same netlist gives 0.443 ns, so the rest is not recoverable by routing in a 3.70 um tile. The read access bench at ss then gave 1.670 ns at 0 C, still over the limit.
+
+A run with probes on the read path at ss, 0 C showed where the cycle goes: rd_en at half supply 0.44 ns after the clock, RWL at 90 % at 0.85 ns, RBL at half supply at 1.08 ns, sense at 1.29 ns, latch at 1.39 ns, out_n at 1.51 ns and Q at 1.66 ns. The extracted row and column tiles load rd_en with 41 fF of wire and pre_n with 57 fF, where the schematic had estimated 8 fF and 11.8 fF. The fixes below were each measured in a ``signoff sim`` run of the read access bench at ss, items 1, 2 and 4 on copies of the project:
+
+1. rd_en's driver from 5 um to 8 um (pull-down 2 to 3 um), and pre_n's from 10 um to 14 um (3 to 4 um) so that precharge still turns off before a word line opens: 1.624 ns at 0 C, inside the limit by 1 ps. The order bench at ff gave a margin of 0.083 ns, against 0.069 ns with the old drivers on the same tiles.
+2. The same, with the sense inverter's pull-up from 2 um to 3 um, which raises its trip point, so a falling RBL is seen earlier (tried by widening the two drawn fingers in a copy of the extracted netlist): 1.593 ns at 0 C and 1.572 ns at 70 C, with the VDDP droop at 4.25 % and 4.60 %.
+3. The sense pull-up drawn as three 1 um fingers, with everything above it in the tile moved up by 0.44 um (3.70 um by 22.04 um): ``column_rbl_to_q`` 0.517 ns at ss, and the read access 1.602 ns at 0 C with the drivers of item 1.
+4. With that tile, the read phase gate's pull-downs from 2 to 3 um, rd_en's driver to 10 um (pull-down 4 um) and pre_n's to 16 um: 1.569 ns at 0 C and 1.546 ns at 70 C, with the VDDP droop at 4.23 % and 4.59 %. The order bench at ff gave a margin of 0.071 ns.
+
+Items 3 and 4 are kept. The RBL margin rows at ff and sf, which hold the raised sense trip point against a leaking RBL, had 921 and 900 mV of margin before the change; their figures on the drawn tiles are in the datasheet.

@@ -18,7 +18,7 @@ First review
    * - 1
      - One row select gated by "read or write" raises WWL in every read, with WBL and WBLB floating high. That is a 6T read on a cell sized for hold and write alone.
      - high
-     - Each row has one gate with ``rd_en`` for RWL and a separate gate with ``wr_en`` for WWL (``persist_row_decoder``).
+     - Each row has one gate with ``rd_en`` for RWL and a separate gate with ``wr_en`` for WWL (``persist_row_decoder`` then, each row's ``persist_row_tile`` now).
      - ``function`` bench, row ``function_wordlines`` at every corner: no WWL above 0.1 V in a read cycle and no unselected word line above 0.1 V.
    * - 2
      - Precharge from one delayed clock tap overlaps the word lines at the rising edge, so the read stack fights the precharge and every write burns crowbar current.
@@ -269,3 +269,43 @@ These cases came from a reading of the periphery change's benches and of the wav
      - Not changed. ``bl_on`` comes from a flip-flop of the sequencer through a kit buffer and does not feed back from VDDP, so the release cannot chatter on VDDP, which is what the plan's review case 15 asks.
      - Not tested: no bench puts a glitch on ``bl_on``.
 
+
+Review of the drawn-periphery plan
+----------------------------------
+
+One reviewer who had no part in the plan's section "The whole macro drawn" read the specification, the plan and the landed project and worked the cases by reading, without simulation. The plan was fixed and no limit was eased. The column and row tiles are drawn now; the corner block and the assembly follow, so the cases that belong to the assembly are covered only in part here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 20
+     - The core taps the p-substrate with VSSA in every cell and the periphery's NMOS tap it with VSS. Magic extracts two grounds that tap one substrate as one net, so the drawn macro's LVS would short VSS to VSSA.
+     - high
+     - The core is to be drawn inside the kit's substrate-isolation marker, with capacitance-only extraction, and VSSA stays its own pin.
+     - Not covered yet. The case belongs to the assembly, which is the next step. Each tile and the core are extracted and matched alone (LVS of ``signoff/persist8t_core.toml``, ``signoff/persist8t_column_tile.toml`` and ``signoff/persist8t_row_tile.toml``), where each holds one ground only.
+   * - 21
+     - The first floorplan put the sense inverter 15 to 20 um up the column and the Q isolation 40 um from its driver, an estimated 90 to 170 ps on a read access with 100 ps of headroom.
+     - high
+     - The column tile has the RBL precharge, keeper and sense inverter at the array edge and the Q isolation beside the Q driver, every column drawn the same way round. The read path's nets are budgeted from the tile's extraction against the schematic's estimates (datasheet, section "Layout").
+     - Row ``read_access_switched`` at ss, 0 C on the extracted core and tiles, and the column tile's own row ``column_rbl_to_q`` at ss.
+   * - 22
+     - Listing the assembly as the macro's drawn leaf would hide the core's layout, float every hold and probe that moves into a drawn block, and leave the model's block decks on schematics without wire loads.
+     - high
+     - ``signoff/persist8t.toml`` lists the core, the column tile and the row tile as drawn leaves, and the decks include the levels above them. No deck holds or probes a node inside a tile, and the model's block decks run on the same extracted tiles.
+     - The model rows and the sleep and leakage rows at every corner on the extracted tiles. The assembly's own analog configuration comes with the assembly.
+   * - 23
+     - About 3 mA of precharge current reaches the far column through some 75 um of VDDP rail from a switch in the corner, an estimated 4 to 10 mV more droop that a capacitance-only extraction never shows, against 6 mV left under the 5 % limit at ss, 70 C.
+     - medium
+     - A squares calculation of the drawn rails chose a 1 um metal3 VDDP rail in every column tile and leaves the column strip free of metal4 for a 5 um VDDP strap that the assembly drops onto it (datasheet, section "Layout").
+     - Row ``periphery_droop`` at ss on the extracted tiles, which holds no rail resistance, with the calculation beside it. The far column's droop through the drawn strap belongs to the assembly and is not simulated yet.
+   * - 24
+     - The planted faults in blocks that get drawn patch schematics, so once the blocks are drawn they break only LVS and are no longer caught by their rows.
+     - medium
+     - ``keeper_missing`` is a patch of the column tile's script, with a build step that draws the tile again, and the new layout fault ``row_clamp_gate_on_wordline`` moves the RWL clamp's gate contact of the row tile onto the word line. ``switch_minimum_length`` and ``clamp_wire`` patch the periphery switch's schematic and the core's script, which are not redrawn by this step.
+     - The faults stage of CI (rows ``rbl_margin_cold`` and the row tile's ``row_rwl_rise``), each tried on a copy with ``signoff sim`` first.

@@ -1,7 +1,7 @@
 Periphery in sleep
 ==================
 
-In sleep the periphery is switched off, so the macro's sleep current falls with its array's. Control, the row decoder and the 16 columns run from VDDP, a virtual supply behind a PMOS periphery switch from VDD. Only what must act in sleep stays on VDD: the sequencer's output cells, the drivers of the array header and of the periphery switch, a clamp on every RWL and WWL, the park devices of the bit lines and an isolation device on each Q.
+In sleep the periphery is switched off, so the macro's sleep current falls with its array's. Control, the predecoders, the 16 row tiles and the 16 column tiles run from VDDP, a virtual supply behind a PMOS periphery switch from VDD. Only what must act in sleep stays on VDD: the sequencer's output cells, the drivers of the array header and of the periphery switch, and the drivers of the word-line clamps, the bit-line parks and the Q isolation devices. The clamps, parks and isolation devices themselves sit in the tiles as NMOS to VSS.
 
 Domains
 -------
@@ -18,10 +18,13 @@ Domains
      - 256 bit cells (``persist8t_core``)
    * - Switched periphery
      - VDDP, from VDD through the periphery switch
-     - ``persist_control``, ``persist_row_decoder``, 16 ``persist_column``
+     - ``persist_control``, ``persist_predecoder``, the row gates and drivers of 16 ``persist_row_tile``, the read and write circuits of 16 ``persist_column_tile``
    * - Always on
      - VDD
-     - Sequencer output cells, ``persist_periphery_switch`` (switch and its driver), ``persist_always_on`` (release, clamp, park and isolation drivers, VDDP pull-down), 16 ``persist_wordline_clamp``, 16 ``persist_bitline_park``
+     - Sequencer output cells, ``persist_periphery_switch`` (switch and its driver), ``persist_always_on`` (release, clamp, park and isolation drivers, VDDP pull-down)
+   * - Always-on gates in the tiles
+     - none (NMOS to VSS)
+     - The two word-line clamps of each row tile, and the three bit-line parks and the Q isolation device of each column tile. Their gates come from the always-on drivers, so they act whatever VDDP does.
 
 Sequence
 --------
@@ -88,4 +91,6 @@ Its channel was chosen from single-device operating points of each candidate on 
      - 13,320
      - 7,647
 
-The stacked pair has twice the on resistance of one minimum-length device and still leaks 780 times more than L = 0.25 um at ff. L = 0.25 um leaks about 97 pA at ff and 340 pA at fs over 240 um, a small part of the macro's sleep current (see the datasheet). L = 0.3 um would leak three to ten times less there for 16 % more on resistance, so 280 um of it would be needed for the same droop. Every always-on PMOS that is off in sleep also has L = 0.25 um.
+The stacked pair has twice the on resistance of one minimum-length device and still leaks 780 times more than L = 0.25 um at ff. L = 0.25 um leaks about 97 pA at ff and 340 pA at fs over 240 um, a small part of the macro's sleep current (datasheet, section "Sleep current"). L = 0.3 um would leak three to ten times less there for 16 % more on resistance, so 280 um of it would be needed for the same droop. Every always-on PMOS that is off in sleep also has L = 0.25 um.
+
+The macro's sleep current in the benches leaves out the sequencer's own logic, which is co-simulated through ``d_cosim`` and draws no current. By the kit's Liberty its 31 cells from the stock flow leak about 0.09 nA at tt, 25 C and 234 nA at ff, 100 C, 1.95 V, against the sleeping array's 0.16 nA at tt and 26.6 nA at ff, 70 C. At ff that is far more than the switch leaks. A transistor-level figure of the sequencer in sleep comes with the corner block, where its cells join the macro (datasheet, section "Sleep current").

@@ -38,16 +38,85 @@ While you design, run one bench at one corner, for example:
 
    signoff sim signoff/persist8t.toml function --corner tt
 
-A whole-macro run holds about 2.3 GB. ``make test`` runs one a core, at most eight of them at once (``JOBS``), with ``signoff/persist8t_core.toml`` beside them on one core. Each configuration's output goes to ``build/logs/`` and is printed once both have ended.
+A whole-macro run peaks at about 2.7 GB (2.72 GB in a ``signoff sim`` run of the function bench at tt on the extracted tiles), and nine at once on 23 GB were killed for want of memory. ``make test`` therefore runs one a core, at most eight at once, and only as many as leave 3 GB of available memory to each after 2 GB for the core's and the tiles' configurations, which run beside them, one job each (their benches peak at 1.6 GB and 0.15 GB). On a machine with 8 cores and 23 GB that is seven macro runs at once. ``benches/bench_times.py`` prints the largest peak of each bench's runs. Each configuration's output goes to ``build/logs/`` and is printed once all have ended.
 
 The Makefile sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which puts ngspice's device data on transparent huge pages. Beside two other runs, a leakage run took 114 s with it and 130 s without, with the same figures.
 
 Bench times
 -----------
 
-Three CI runs of ``.ci/run`` on a clean clone give the bench times below, each on 8 cores (the third run, between them, is given in the text after the table). The run of the commit "State the switch and release timing that the wake bench at ss gave, in place of estimates" took 3265 s (54.4 minutes) of ``make test``, and the run of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" took 2245 s (37.4 minutes). The second run has the function bench at trtol 7 with the order margin in the order bench, the wake bench with a 10 ns step, and the leakage bench with a sine in place of a breakpoint every nanosecond before the entry and a 10 s sleep after it (design failures, section "CPU time of the sign-off"). The fourth run, of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone", took 1687 s (28.1 minutes); it has the wake bench back at a 1 ns step and fed through 1 ohm, the function bench at a relative tolerance of 3e-3 with a 2 ns step, and the switch fault judged at ff alone. Each time is the sum of the runs' times, taken from their deck and log file times with eight runs at once on eight cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. ``.ci/run`` prints them with ``benches/bench_times.py``; for the first run the faults' times were taken from the same file times in its faults' run folders, because the script printed no fault times then.
+After ``make test``, ``.ci/run`` prints the run time of every bench and planted fault with ``benches/bench_times.py``. Each time is the sum of the runs' times, taken from their deck and log file times with eight runs at once on 8 cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. Every CI run below is a ``.ci/run`` on a clean clone on 8 cores. For the first of them the faults' times were taken from the same file times in the faults' run folders, because the script printed no fault times then.
 
-.. list-table:: Run minutes in three CI runs
+.. list-table:: CI runs, with times in run-minutes unless marked
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Decks
+     - ``make test``, s
+     - Benches
+     - Faults
+     - Core's configuration
+     - In all
+     - Longest run, minutes
+   * - First
+     - "State the switch and release timing that the wake bench at ss gave, in place of estimates"
+     - Before the changes to the function, wake and leakage benches
+     - 3265
+     - 229.3
+     - 42.0
+     - 1.4
+     - 272.8
+     - about 21 (function)
+   * - Second
+     - "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time"
+     - Function bench at trtol 7 with the order margin in the order bench, wake bench with a 10 ns step, and leakage bench with a sine in place of a breakpoint every nanosecond before the entry and a 10 s sleep after it
+     - 2245
+     - 165.9
+     - 29.3
+     - 1.3
+     - 196.5
+     - 10.1 (function)
+   * - Third
+     - "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them"
+     - The second's, with the wake bench back at a 1 ns step and fed through 1 ohm
+     - 1977
+     - 157.8
+     - 24.3
+     - 1.5
+     - 183.6
+     - 9.3
+   * - Fourth
+     - "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone"
+     - The third's, with the function bench at a relative tolerance of 3e-3 and a 2 ns step, and the switch fault judged at ff alone
+     - 1687
+     - 189.6
+     - 10.2
+     - 1.6
+     - 201.4
+     - 9.4 (function at ff)
+   * - Fifth
+     - "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget"
+     - The fourth's
+     - 1271
+     - 138.7
+     - 9.3
+     - 1.3
+     - 149.3
+     - 6.9 (function at ff)
+   * - Sixth
+     - "Give the CI run of the same decks that took 21.2 minutes and 149.3 run-minutes, and the budget analysis with both runs"
+     - The fourth's
+     - 1555
+     - 183.4 with the faults
+     -
+     - 1.3
+     - 184.7
+     - 8.1
+
+The changes of the second run are recorded in the design failures, section "CPU time of the sign-off". The fourth run gave the same figures as the third, because only the function bench's settings and the switch fault's row changed, and the function bench's bit errors and word line faults stayed at 0. The fifth and sixth runs gave the fourth's figures again. Before the periphery switch, earlier CI runs took 29.6 and 31.0 minutes of ``make test`` without the model, sequencer and flow benches, and 35.1, 31.9 and 32.8 minutes with them. In the third to sixth runs ``make test`` took 21.2 to 33.0 minutes. From the fourth run on it stayed within the specification's 30-minute aim, which stood in ``signoff/pending`` (``ci_time_30_min``) until then.
+
+.. list-table:: Run-minutes of each bench in three CI runs
    :header-rows: 1
 
    * - Bench
@@ -205,13 +274,13 @@ Three CI runs of ``.ci/run`` on a clean clone give the bench times below, each o
      -
      -
 
-The retention and model benches also print the CPU time of their ngspice runs: 33.5 and 15.7 CPU minutes in the second run, against 34.8 and 15.9 run-minutes, and 39.0 and 18.9 CPU minutes in the fourth, against 40.6 and 19.1.
+The retention and model benches also print the CPU time of their ngspice runs: 33.5 and 15.7 CPU minutes in the second run, against 34.8 and 15.9 run-minutes, and 39.0 and 18.9 CPU minutes in the fourth, against 40.6 and 19.1. Of the runs that the table leaves out, the third gave function 44.4, retention 32.4, wake 25.5, model 15.2, leakage 12.2 and order 11.6 run-minutes, the fifth gave function 32.8, retention 28.8, wake 25.1, model 13.8, leakage 11.6, order 10.8 and read access 8.5, and the sixth gave function 37.4, retention 35.0 and wake 32.7.
 
-A third CI run, of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them", with the wake bench back at a 1 ns step and fed through 1 ohm, took 1977 s of ``make test``, 157.8 run-minutes of benches, 24.3 of faults and 1.5 for the core's configuration, 183.6 in all, and its longest run 9.3 minutes (function 44.4, retention 32.4, wake 25.5, model 15.2, leakage 12.2, order 11.6 run-minutes). The second run needed 28 % fewer run-minutes than the first and the third 33 % fewer, not half, and the second run's longest function run took 10.1 minutes, so the budget of 110 run-minutes a configuration with its faults and 10 minutes a run is not met. It stands in ``signoff/pending`` (``ci_run_budget``), and so did the 30-minute aim of the specification (``ci_time_30_min``) until the fourth run. The function runs are bound by their own device evaluation: a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. Earlier CI runs took 29.6, 31.0 (before the model, sequencer and flow benches), 35.1, 31.9 and 32.8 minutes of ``make test`` (before the periphery switch).
+The sum moves by up to about 30 % from one CI run to the next with the same decks, so it does not measure a change smaller than that. In the fourth run the function bench took 15 % fewer Newton iterations than in the third, and its five runs took 8.1 to 9.4 minutes. The switch fault needed one leakage run instead of five, so the faults took 193 s of the run's wall time against about 10 minutes before. Yet the sum rose from 183.6 to 201.4 run-minutes, because the nine benches that did not change took 145.7 run-minutes against 113.2, 29 % more, and 8 to 35 % longer a run (retention 40.6 against 32.4, wake 34.4 against 25.5, model 19.1 against 15.2). The retention bench's own ngspice CPU time rose from 33.5 minutes in the second run to 39.0 in the fourth with the same decks, and it was 10.5 s a sample in the fifth against 14.9 s in the fourth. A run's time therefore depends on what shares the machine with it.
 
-In the fourth run ``make test`` took 1687 s, the benches 189.6 run-minutes, the faults 10.2 and the core's configuration 1.6, 201.4 in all, and the longest run 9.4 minutes (function at ff; the five function runs took 8.1 to 9.4 minutes). Its faults took 193 s of the run's wall time against about 10 minutes before, because the switch fault needs one leakage run instead of five. The function bench took 15 % fewer Newton iterations than in the third run, yet the sum rose from 183.6 to 201.4: the benches that did not change took 8 to 35 % longer a run (retention 40.6 against 32.4, wake 34.4 against 25.5, model 19.1 against 15.2 run-minutes), and the retention bench's own CPU time rose from 33.5 to 39.0 minutes with the same decks. The nine benches that did not change took 145.7 run-minutes against 113.2, 29 % more. A run's time therefore depends on what shares the machine with it, and the sum is not a measure of a change that moves it by less than that. A fifth CI run, of the commit "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget", ran the same decks as the fourth with the same figures, and took 1271 s of ``make test``, 138.7 run-minutes of benches (function 32.8, retention 28.8, wake 25.1, model 13.8, leakage 11.6, order 10.8, read access 8.5), 9.3 of faults and 1.3 for the core's configuration, 149.3 in all, with its longest run at 6.9 minutes; the retention bench's ngspice CPU time was 10.5 s a sample against 14.9 s in the fourth run. A sixth, of the commit "Give the CI run of the same decks that took 21.2 minutes and 149.3 run-minutes, and the budget analysis with both runs", ran the same decks again with the same figures and took 1555 s of ``make test`` and 184.7 run-minutes in all (function 37.4, retention 35.0, wake 32.7), with its longest run at 8.1 minutes. The budget of 110 run-minutes a configuration with its faults is not met; design failures, section "CPU time of the sign-off", gives why the present benches can't reach it.
+The second run needed 28 % fewer run-minutes than the first, the third 33 % fewer and the fifth 45 % fewer, not half. The budget of 110 run-minutes a configuration with its faults is not met (``signoff/pending``, row ``ci_run_budget``). In the sixth run ``signoff/persist8t.toml`` with its faults took 183.4 run-minutes. In the fourth to sixth runs no single run took more than 10 minutes, the budget's limit for one run. The function runs are bound by their own device evaluation, since a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. The design failures, section "CPU time of the sign-off", give the attempts and why the present benches can't reach the budget.
 
-On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the fifth and fourth runs' 149.3 and 201.4 run-minutes would take about 75 to 101 minutes, plus a few minutes of layout, tests and flow; that is an estimate from the run-minutes, not a run.
+On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the fifth and fourth runs' 149.3 and 201.4 run-minutes would take about 75 to 101 minutes, plus a few minutes of layout, tests and flow. That is an estimate from the run-minutes, not a run.
 
 Simulator settings
 ------------------

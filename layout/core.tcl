@@ -6,78 +6,7 @@ set out_dir build/layout
 file mkdir $out_dir
 file delete -force $out_dir/persist8t_core.gds
 
-snap internal
-drc off
-
-# Magic's internal grid is 5 nm, so every coordinate below is in um and scaled here
-proc grid {um} {
-    return [expr {int(round($um * 200.0))}]
-}
-
-# Offset added to every y below, so a cell's drawing can use its own row origin
-set dy 0.0
-
-proc rect {layer x1 y1 x2 y2} {
-    global dy
-    box [grid $x1] [grid [expr {$y1 + $dy}]] [grid $x2] [grid [expr {$y2 + $dy}]]
-    paint $layer
-}
-
-# Square contact of side 0.17 at a centre
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Via1 (drawn 0.26) on a horizontal metal1 and a vertical metal2
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Mcon with a metal1 pad that meets both enclosure rules
-proc mcon {x y} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    cut mcon $x $y
-}
-
-# Generate one kit device in the scratch cell and return its cell name.
-# The instance stays there, because Magic drops a generated cell whose last use is deleted.
-# The generator names its cell from a hash of the parameters, so the cell is renamed with the
-# macro's prefix to keep it apart from the same device drawn by another block of the chip.
-proc device {type args} {
-    load persist_device_scratch -silent
-    set before [cellname list children persist_device_scratch]
-    set name persist_device[llength $before]
-    box 0 0 0 0
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-    foreach child [cellname list children persist_device_scratch] {
-        if {[lsearch -exact $before $child] < 0} {
-            cellname rename $child $name
-            return $name
-        }
-    }
-    error "no cell generated for $type $args"
-}
-
-# Place a generated device with its gate centre at (x, y)
-proc place {cell name x y {orient 0}} {
-    global dy
-    box [grid $x] [grid [expr {$y + $dy}]] [grid $x] [grid [expr {$y + $dy}]]
-    if {$orient eq "0"} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orient child 0 0
-    }
-    identify $name
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Kit devices, generated once each
 set nfet_gate_up [device nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]
@@ -324,18 +253,5 @@ lassign $gate_pad x1 y1 x2 y2
 label_port hdr_gate m1 $x1 [expr {$y1 + $header_y}] $x2 [expr {$y2 + $header_y}]
 
 # Check and write
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "persist8t_core: DRC errors $errors"
-if {$errors > 0} {
-    foreach {rule boxes} [drc listall why] {
-        puts "  $rule ([llength $boxes] places, first at [lindex $boxes 0])"
-    }
-    exit 1
-}
-gds write $out_dir/persist8t_core.gds
-puts "persist8t_core: wrote $out_dir/persist8t_core.gds"
+check_and_write persist8t_core $out_dir/persist8t_core.gds
 quit -noprompt

@@ -1,7 +1,7 @@
 persist8t
 =========
 
-persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell whose read port is a separate two-transistor stack, so a read never loads the storage nodes and the cell is sized for hold and write alone. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery (control, row decoder and columns) is switched off behind a PMOS from VDD, so the macro's sleep current falls with its array's. The macro wakes to a correct read within 100 ns. A SystemVerilog power-mode sequencer drops the header, isolates the outputs and, on wake, counts clock cycles before it accepts accesses again.
+persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell whose read port is a separate two-transistor stack, so a read never loads the storage nodes and the cell is sized for hold and write alone. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery (control, the predecoders, and the row and column tiles) is switched off behind a PMOS from VDD, so the macro's sleep current falls with its array's. The macro wakes to a correct read within 100 ns. A SystemVerilog power-mode sequencer drops the header, isolates the outputs and, on wake, counts clock cycles before it accepts accesses again.
 
 The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, simulated in ngspice 45 with the sequencer co-simulated in Icarus through `d_cosim`.
 
@@ -14,27 +14,53 @@ The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_
                  |  hdr_on, bl_on, out_en, ready (all 0 = sleep)
                  v
  VDD --> always on: periphery switch and its driver, release delays, VDDP pull-down,
-         word line clamps, bit line parks, Q isolation             --> VDDP, clamp, park
+         clamp, park and isolation drivers                  --> VDDP, clamp, park, isolate
                                                                          |
- A[3:0] --> row_decoder (on VDDP): predecode, row gates, drivers --> RWL[15:0], WWL[15:0]
+ A[3:0] --> persist_predecoder (on VDDP): two 2-to-4 predecoders --> low[3:0], high[3:0]
+                                                                         |
+ persist_row_tile x16, one a word (on VDDP): row gates, RWL and WWL drivers,
+             word line clamps                              --> RWL[15:0], WWL[15:0]
                                                                          |
  VDDA --> header: wide PMOS (gate ~hdr_on) + diode PMOS clamp --> VVDD --> array 16 x 16 8T
                                                                          |  RBL, WBL, WBLB [15:0]
- D[15:0] --> column x16 (on VDDP): precharge, cross-coupled write driver,
-             skewed sense inverter + keeper, read latch, out_en gate --> Q[15:0]
+ D[15:0] --> persist_column_tile x16, one a bit (on VDDP): precharge, cross-coupled
+             write driver, skewed sense inverter + keeper, read latch, out_en gate,
+             bit line parks, Q isolation                                --> Q[15:0]
 ```
+
+The periphery is split into the predecoders, one row tile for each word and one column tile for each bit. A row tile holds the word's two row gates, its RWL and WWL drivers and the clamps of both word lines. A column tile holds the bit's read and write circuits with the parks of its three bit lines and the isolation device on its Q. The clamps, parks and isolation devices are NMOS to VSS whose gates come from the always-on drivers, so they act while VDDP is off. The predecoders, control, the always-on cells and the periphery switch are schematics.
+
+## Pins
+
+Every pin of the macro is listed here. The datasheet gives the timing of the inputs (section "Timing") and the rules for SLEEP, CLK and RST_N (section "Sleep and wake").
+
+| Pin | Direction | Domain or supply | Function |
+|---|---|---|---|
+| VDD | supply | Always-on cells and the sequencer, and VDDP through the periphery switch | Periphery supply, 1.62 V to 1.98 V |
+| VSS | supply | Periphery and always-on cells | Periphery ground |
+| VDDA | supply | Array, as VVDD through the header | Array supply, tied to VDD outside the macro. It is a pin of its own so that the array current can be measured |
+| VSSA | supply | Array | Array ground, tied to VSS outside the macro |
+| CLK | input | VDDP (control) and VDD (sequencer) | Clock, 50 MHz at most, 50 % duty. The high phase accesses the array and the low phase precharges the read bit lines |
+| CE | input | VDDP (control) | 1 starts an access in this cycle |
+| WE | input | VDDP (control) | 1 writes D to word A, 0 reads word A to Q |
+| A[3:0] | input | VDDP (predecoders) | Word address |
+| D[15:0] | input | VDDP (column tiles) | Write data |
+| Q[15:0] | output | VDDP (column tiles), with an isolation device on an always-on gate | Read data, valid from the read access time after the rising edge of a read until the next read starts. Forced to 0 while the macro is isolated (in sleep and during wake) |
+| SLEEP | input | VDD (sequencer) | 1 requests retention and 0 the active mode, sampled at the falling edge of CLK. No read may be issued while SLEEP is 1 |
+| RST_N | input | VDD (sequencer) | Asynchronous reset of the power sequencer, active low. Reset gives the retention state |
+| READY | output | VDD (sequencer's output cell) | 1 while accesses are accepted |
 
 ## Results
 
-The figures below come from the `.ci/run` of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone" on a clean clone (`make test` took 1687 s on 8 cores). Every figure of that run equals the one of the CI run before it (commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them"); only the function bench's settings changed, and its bit errors and word line faults stayed at 0. The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs at the same corner. In that run both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS, and the five planted faults of the macro failed their rows:
+The figures below come from the CI run (`.ci/run` on a clean clone) of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone". In that run the five planted faults of the macro (`keeper_missing`, `clamp_wire`, `clamp_wire_model`, `wake_cycles_zero` and `switch_minimum_length`) failed their rows, and the layout fault `header_source_on_vvdd` failed LVS of the core. The faults gave these figures:
 
-- `keeper_missing`: -56.3 mV of RBL margin at sf;
-- `clamp_wire`: 131,028 % retention leakage at ff (in the CI run before it, the leakage run gave no value, because its VVDD settle measure found no net and no crossing with VVDD tied to VDDA; the settle time has since moved to the post script, design failures, section "Leakage bench without a settle crossing");
-- `clamp_wire_model`: 99.7 % model retention leakage at ff;
-- `wake_cycles_zero`: 14 failed checks of the sequencer bench;
-- `switch_minimum_length`: macro sleep current at 69.5 % of standby at ff, in row `macro_sleep_current_fast` (the same ratio at ff alone, so that the fault needs one leakage run instead of five; in the CI run before, row `macro_sleep_current` was above 20 % at 4 of the 5 corners with this fault).
+- `keeper_missing`: -56.3 mV of RBL margin at sf
+- `clamp_wire`: 131,028 % retention leakage at ff
+- `clamp_wire_model`: 99.7 % model retention leakage at ff
+- `wake_cycles_zero`: 14 failed checks of the sequencer bench
+- `switch_minimum_length`: macro sleep current at 69.5 % of standby at ff, in row `macro_sleep_current_fast`, which judges that ratio at ff alone. In the CI run before, which judged the fault on row `macro_sleep_current`, that row was above 20 % at 4 of the 5 corners
 
-The layout fault `header_source_on_vvdd` failed LVS of the core. The datasheet gives every row at each corner with its source, the sleep and standby current of the whole macro split into array and periphery, and the time that VVDD takes to settle after the sleep entry.
+Both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS. The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. That run predates the split of the periphery into the tiles shown above. The model rows come from the timed model, with parameters from block runs at the same corner. The datasheet gives every row at each corner with its source, the sleep and standby current of the whole macro split into array and periphery, and the time that VVDD takes to settle after the sleep entry.
 
 | Row (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -66,24 +92,26 @@ The layout fault `header_source_on_vvdd` failed LVS of the core. The datasheet g
 
 The RBL margin at sf is a row of the project (`rbl_margin_cold`), because a missing keeper shows only at the cold corners. The model's read access moved from 2.2 to 4.1 % in the CI run before the periphery switch to 4.7 to 7.1 % in this one, because the model's blocks are measured at VDD and the transistors now read through the switch. The crossings record gives the shortest bench of each block where the supply and temperature ranges cross, and every block met its rows there.
 
+The macro's current in sleep in the table leaves out the sequencer's own logic, because the benches co-simulate it through `d_cosim`, which draws no current. By the kit's Liberty the 31 cells of its stock-flow netlist leak about 0.09 nA at tt, 25 C and 234 nA at ff, 100 C, 1.95 V, against the sleeping array's 0.16 nA at tt and 26.6 nA at ff, 70 C. Added whole to the macro's sleep current at ff, that estimate would raise the ratio there from 0.45 % to about 4.4 %, still within the 20 % limit. A transistor-level figure of the sequencer in sleep comes with the corner block, where its cells join the macro (datasheet, section "Sleep current").
+
 ## Building and testing
 
 You need these tools:
 
 - ngspice 45, Icarus Verilog, and Python 3 with NumPy and pytest (matplotlib as well for `make datasheet`);
-- Magic and Netgen, for the core layout, its extraction and LVS;
+- Magic and Netgen, for the layouts of the core and the periphery tiles, their extraction and LVS;
 - OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD, for the sequencer's flow;
 - the SKY130 PDK under `$PDK_ROOT`;
 - `signoff`, the sign-off command that judges the project against the specification's limits.
 
 ```
-make        # sequencer for d_cosim, core layout, generated netlists and bench includes
+make        # sequencer for d_cosim, core and tile layouts, generated netlists and bench includes
 make test   # measurement tests, signoff run on each configuration, then the pending list
 ```
 
 CI runs `.ci/run`, which checks that these tools are installed, runs `make test` and then prints each bench's run time. Each configuration in `signoff/` ends its log with a verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`make test` took 1687 s (28.1 minutes) on 8 cores in the run above, within the specification's 30-minute aim, against 1977 s in the CI run before it and 3265 s in the run before the changes to the function, wake and leakage benches (simulation guide, section "Bench times"). In the run above the benches of `signoff/persist8t.toml` took 189.6 run-minutes and its planted faults 10.2, and `signoff/persist8t_core.toml` 1.6, 201.4 in all, and the longest run took 9.4 minutes (a function run at ff). In the CI run before it the same sums were 157.8, 24.3 and 1.5, 183.6 in all, against 272.8 in the run before the changes. The function bench needed 15 % fewer Newton iterations and the switch fault four fewer runs, yet the nine benches that did not change took 29 % longer in sum under the same eight-run load, so the sum moves by that much from one CI run to the next. The next CI run, of the commit "State that the other benches and faults alone took 150 to 159 run-minutes, over the budget", ran the same decks with the same figures and took 1271 s (21.2 minutes) of `make test`, 138.7 run-minutes of benches, 9.3 of faults and 1.3 for the core's configuration, 149.3 in all, with its longest run at 6.9 minutes. A third CI run of the same decks, of the commit "Give the CI run of the same decks that took 21.2 minutes and 149.3 run-minutes, and the budget analysis with both runs", took 1555 s of `make test` and 184.7 run-minutes in all (183.4 for `signoff/persist8t.toml` with its faults), with its longest run at 8.1 minutes and the same figures. The aim of half of 272.8, and of at most 110 run-minutes a configuration with its faults, is not met (`signoff/pending`, row `ci_run_budget`); design failures, section "CPU time of the sign-off", gives the attempts and why the present benches can't reach it. On a machine with 2 cores, `make test` runs two simulations at once and would take about 149.3 / 2 = 75 to 201.4 / 2 = 101 minutes of simulation, plus a few minutes of layout, tests and flow, an estimate from the run-minutes above that was not run.
+`make test` takes about 21 to 33 minutes on 8 cores (simulation guide, section "Bench times").
 
 ```
 signoff sim signoff/persist8t.toml function --corner tt
@@ -93,27 +121,27 @@ The simulation guide describes the benches, their run times and the simulator se
 
 ## Using the macro
 
-A read or write takes one cycle of CLK. Set SLEEP to 1 to put the macro to sleep and to 0 to wake it, and start an access only while READY is 1. The datasheet holds the port table (section "Function"), the timing, the rules for SLEEP, CLK and RST_N (section "Sleep and wake") and every figure at each corner with its source. For a simulation of your own design, use the timed model `model/persist8t.sv` (datasheet, section "Timed model").
+A read or write takes one cycle of CLK. Set SLEEP to 1 to put the macro to sleep and to 0 to wake it, and start an access only while READY is 1. The pins are listed in the section "Pins" above. The datasheet holds the timing, the rules for SLEEP, CLK and RST_N (section "Sleep and wake") and every figure at each corner with its source. For a simulation of your own design, use the timed model `model/persist8t.sv` (datasheet, section "Timed model").
 
 ## Core layout
 
-The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Magic, and `make` writes its GDS under `build/layout/`. The periphery is not drawn. The datasheet describes the drawing and its area (section "Area").
+The core (the 16 x 16 array and its header) is drawn by `layout/core.tcl` in Magic, and `make` writes its GDS under `build/layout/`. The row and column tiles of the periphery are drawn in the same way, and each is checked by a configuration of its own in `signoff/`. The datasheet describes the drawing, the tiles and the area (section "Layout").
 
 ![Core layout](doc/core_layout.png)
 
-`signoff/persist8t_core.toml` checks the core alone: DRC, LVS against `cells/persist8t_core.sp`, extraction, and the retention leakage of the extracted core (bench `core_leakage`). Every transistor bench of `signoff/persist8t.toml` simulates the extracted core inside the schematic periphery.
+`signoff/persist8t_core.toml` checks the core alone: DRC, LVS against `cells/persist8t_core.sp`, extraction, and the retention leakage of the extracted core (bench `core_leakage`). Every transistor bench of `signoff/persist8t.toml` now simulates the extracted core and tiles inside the schematic levels above them.
 
 ## Where things are
 
 | Folder | Holds |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and the generators of the core and top netlists |
-| `layout/` | Magic script of the core and the script that draws its picture |
+| `layout/` | Magic scripts of the core and the periphery tiles, the drawing procedures they share, and the scripts that draw their pictures |
 | `rtl/` | The power-mode sequencer |
 | `model/` | The timed SystemVerilog model |
 | `flow/` | Stock OpenROAD flow settings of the sequencer and the script that runs and times it |
 | `benches/` | ngspice decks, their generator and the measurement code |
-| `signoff/` | The locked limits, the configurations of the macro and of the drawn core, and `pending` |
+| `signoff/` | The locked limits, the configurations of the macro, of the drawn core and of the drawn tiles, and `pending` |
 | `tests/` | Tests of the measurement code, the sequencer and model testbenches, the cases written here in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The documents below, with the datasheet's plots and their generators |
 
