@@ -32,6 +32,19 @@ def note_generator(png, text):
         handle.write(data[:header_end] + chunk + data[header_end:])
 
 
+def show_layers(view, layers):
+    """Show only the given layers, each in its own colour."""
+    view.clear_layers()
+    for name, layer, datatype, colour in layers:
+        node = lay.LayerProperties()
+        node.source = f"{layer}/{datatype}@1"
+        node.name = name
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 1 if name == "nwell" else 5
+        view.insert_layer(view.end_layers(), node)
+
+
 def main(gds, png):
     if not os.path.exists(gds):
         sys.exit(f"plot_core: {gds} is missing; build the layout first")
@@ -45,15 +58,7 @@ def main(gds, png):
     top = layout.top_cell()
 
     # set the drawn layers' colours
-    view.clear_layers()
-    for name, layer, datatype, colour in LAYERS:
-        node = lay.LayerProperties()
-        node.source = f"{layer}/{datatype}@1"
-        node.name = name
-        node.fill_color = colour
-        node.frame_color = colour
-        node.dither_pattern = 1 if name == "nwell" else 5
-        view.insert_layer(view.end_layers(), node)
+    show_layers(view, LAYERS)
 
     box = top.dbbox()
     height = int(WIDTH * box.height() / box.width())
