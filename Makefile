@@ -100,7 +100,8 @@ RUN ?= the last make test in this checkout
 export RUN
 datasheet: doc/core_layout.png doc/tiles_layout.png
 	$(PYTHON) doc/plots.py build/signoff/persist8t doc
-	$(PYTHON) doc/figures.py build/signoff/persist8t build/signoff/persist8t_core "$$RUN" doc/datasheet_figures.rst
+	$(PYTHON) doc/figures.py "$$RUN" doc/datasheet_figures.rst build/signoff/persist8t build/signoff/persist8t_core \
+	  build/signoff/persist8t_column_tile build/signoff/persist8t_row_tile
 
 clean:
 	rm -rf build

@@ -85,7 +85,7 @@ Sleep and wake
 
 You request sleep by setting SLEEP to 1. At the next falling edge of CLK the sequencer clears READY, isolates Q, clamps the word lines and turns the header off, all on that one edge. A few nanoseconds later the bit lines park and the periphery's supply (VDDP) is switched off and pulled to VSS (see "Periphery in sleep" for the sequence). A write in the cycle that enters sleep is kept. A read issued while SLEEP is 1 returns 0, because Q is forced to 0 half a cycle after the read starts, and the timed model flags such a read. CLK may stop once that falling edge has passed. If CLK stops before it, the macro never enters sleep and keeps drawing standby leakage.
 
-In sleep, VVDD decays from VDD to the clamp's retention level. The time that the decay takes is given at each corner in "Sleep current"; it is longest at ss, 375 ms.
+In sleep, VVDD decays from VDD to the clamp's retention level. The time that the decay takes is given at each corner in "Sleep current"; it is longest at ss, 369 ms.
 
 You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge.
 
@@ -101,12 +101,12 @@ Reset (RST_N = 0) puts the sequencer in the retention state. Give RST_N a fallin
 
 .. figure:: wake_ss.png
 
-   Wake at ss, 1.62 V, 0 C: CLK, SLEEP, VVDD, READY and Q[0] (extracted core, schematic periphery).
+   Wake at ss, 1.62 V, 0 C: CLK, SLEEP, VVDD, READY and Q[0] (extracted core and tiles, schematic control, predecoders, always-on cells and switch).
 
 Sleep current
 -------------
 
-The table gives the current of the whole macro (VDD and VDDA together, without the bench's sources and output loads) in sleep and in standby at each corner, split into the array (VDDA) and the periphery (VDD, which feeds the periphery switch and the always-on cells). Each current is the average over the last 20 ns of a retention window that starts from the retention operating point, and of a standby window 600 ns after the clock stops in the active state. The settle time is the time from the sleep entry edge, in a transient that enters sleep from the active state and then sleeps for 10 s with the clock stopped, until VVDD is within 10 mV of its retention level. The current falls to its sleep value only once VVDD has settled. All figures come from the leakage bench in the ``.ci/run`` of the commit "Halve the function bench's time steps at trtol 7 with the order margin in a short bench at trtol 1, give the wake bench a 10 ns step, keep the leakage bench's sleep steps short and its cells checked at the end of a 10 s sleep, and print the faults' run time" (extracted core, schematic periphery).
+The table gives the current of the whole macro (VDD and VDDA together, without the bench's sources and output loads) in sleep and in standby at each corner, split into the array (VDDA) and the periphery (VDD, which feeds the periphery switch and the always-on cells). Each current is the average over the last 20 ns of a retention window that starts from the retention operating point, and of a standby window 600 ns after the clock stops in the active state. The settle time is the time from the sleep entry edge, in a transient that enters sleep from the active state and then sleeps for 10 s with the clock stopped, until VVDD is within 10 mV of its retention level. The current falls to its sleep value only once VVDD has settled. All figures come from the leakage bench in the ``.ci/run`` of the commit "Share the plot layer set-up and the column tile's via stack with their first copies" (extracted core and tiles, schematic control, predecoders, always-on cells and switch).
 
 .. list-table:: Sleep and standby current of the macro
    :header-rows: 1
@@ -126,60 +126,60 @@ The table gives the current of the whole macro (VDD and VDDA together, without t
      - 0.397
      - 26.98
      - 503.7
-     - 5,465
-     - 5,966
-     - 0.45
+     - 6,534
+     - 7,035
+     - 0.38
      - 1.285
      - 0.020 ms
    * - fs, 1.62 V, 70 C
-     - 42.1
+     - 42.10
      - 0.123
      - 42.23
-     - 658
-     - 1,127
-     - 1,785
-     - 2.37
+     - 658.0
+     - 1,860
+     - 2,518
+     - 1.68
      - 0.911
      - 0.012 ms
    * - tt, 1.80 V, 27 C
-     - 0.161
+     - 0.1614
      - 0.0148
-     - 0.176
-     - 3.75
-     - 39.6
-     - 43.4
-     - 0.41
+     - 0.1762
+     - 3.746
+     - 59.84
+     - 63.56
+     - 0.28
      - 1.278
-     - 2.32 ms
+     - 2.31 ms
    * - sf, 1.62 V, 0 C
-     - 0.0243
+     - 0.02427
      - 0.00545
-     - 0.0297
-     - 0.144
-     - 0.737
-     - 0.844
-     - 3.52
+     - 0.02972
+     - 0.1438
+     - 0.8034
+     - 0.9098
+     - 3.27
      - 1.009
-     - 24.9 ms
+     - 24.8 ms
    * - ss, 1.62 V, 0 C
-     - 0.00717
+     - 0.007233
      - 0.00293
-     - 0.0101
-     - 0.173
-     - 0.734
-     - 0.907
-     - 1.11
-     - 1.22
-     - 375 ms
+     - 0.01016
+     - 0.1732
+     - 0.6980
+     - 0.8711
+     - 1.17
+     - 1.221
+     - 369 ms
 
-At the cold corners the sleeping array leaks so little that VVDD takes 25 ms (sf) and 375 ms (ss) to reach its level: a sleep shorter than that draws more than the table's sleep current. The periphery's standby current is still falling at the end of its window, and it depends on how the clocked phases before it are integrated: it moved by 12 % at tt between trtol 1 and 7, and by 16 % at fs and ss when the bench's time steps changed (design failures, section "CPU time of the sign-off"). Take it to within about 20 %. The array's currents moved by 3 % at most.
+At the cold corners the sleeping array leaks so little that VVDD takes 25 ms (sf) and 369 ms (ss) to reach its level: a sleep shorter than that draws more than the table's sleep current. The periphery's standby current is still falling at the end of its window, and it depends on how the clocked phases before it are integrated: it moved by 12 % at tt between trtol 1 and 7, and by 16 % at fs and ss when the bench's time steps changed (design failures, section "CPU time of the sign-off"). Take it to within about 20 %. The array's currents moved by 3 % at most.
 
-The table leaves out the sequencer's own logic. The benches co-simulate it through ``d_cosim``, which draws no current, so only its four output cells on VDD are simulated as transistors. By the kit's Liberty the 31 cells of the sequencer's netlist from the stock flow leak about 0.09 nA at tt, 25 C, 1.80 V and 234 nA at ff, 100 C, 1.95 V (the sum of each cell's ``cell_leakage_power``, divided by the supply). The sleeping array draws 0.16 nA at tt and 26.6 nA at ff, 70 C, so at ff the sequencer may leak several times more than the array. The Liberty has no ff corner at 70 C, and at 100 C it overstates the leakage of the table's ff corner. Added whole to the macro's sleep current at ff, the estimate would raise the sleep over standby ratio from 0.45 % to about 4.4 %, still within the 20 % limit. A transistor-level figure of the sequencer in sleep comes with the corner block, where its cells join the macro.
+The table leaves out the sequencer's own logic. The benches co-simulate it through ``d_cosim``, which draws no current, so only its four output cells on VDD are simulated as transistors. By the kit's Liberty the 31 cells of the sequencer's netlist from the stock flow leak about 0.09 nA at tt, 25 C, 1.80 V and 234 nA at ff, 100 C, 1.95 V (the sum of each cell's ``cell_leakage_power``, divided by the supply). The sleeping array draws 0.16 nA at tt and 26.6 nA at ff, 70 C, so at ff the sequencer may leak several times more than the array. The Liberty has no ff corner at 70 C, and at 100 C it overstates the leakage of the table's ff corner. Added whole to the macro's sleep current at ff, the estimate would raise the sleep over standby ratio from 0.38 % to about 3.7 %, still within the 20 % limit. A transistor-level figure of the sequencer in sleep comes with the corner block, where its cells join the macro.
 
 Periphery switch and wake
 -------------------------
 
-The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). Its VDDP droop in the worst access cycle at ss was 4.32 % of VDD at 0 C and 4.63 % at 70 C, and read access behind it 1.525 ns at 0 C, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the ``.ci/run`` of the commit "Keep the wake bench's largest step at 1 ns, because at 10 ns with the 1 ohm supplies cells flipped within one step with nothing driving them" (extracted core, schematic periphery). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The wake bench feeds VDD and VDDA each through 1 ohm of supply resistance with no decoupling. The inrush is the peak of the VDD and VDDA current together on wake, and the droop is the largest fall of the VDD or VDDA pin below the supply from the wake request to READY, both simulated with those resistors.
+The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). On the extracted core and tiles, its VDDP droop in the worst access cycle at ss was 4.23 % of VDD at 0 C and 4.59 % at 70 C, and read access behind it 1.569 ns at 0 C. With the periphery at schematic level the same figures were 4.32 %, 4.63 % and 1.525 ns, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the ``.ci/run`` of the commit "Share the plot layer set-up and the column tile's via stack with their first copies" (extracted core and tiles, schematic control, predecoders, always-on cells and switch). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The wake bench feeds VDD and VDDA each through 1 ohm of supply resistance with no decoupling. The inrush is the peak of the VDD and VDDA current together on wake, and the droop is the largest fall of the VDD or VDDA pin below the supply from the wake request to READY, both simulated with those resistors.
 
 .. list-table:: Wake figures at each corner
    :header-rows: 1
@@ -192,40 +192,40 @@ The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist
      - Inrush peak, mA
      - Droop at the pins through 1 ohm, mV
    * - ff, 1.98 V, 70 C
-     - 68.27
-     - 6.67
-     - 33.3
-     - 23.6
-     - 5.40
-     - 5.25
+     - 68.29
+     - 6.59
+     - 33.4
+     - 21.0
+     - 7.16
+     - 6.93
    * - fs, 1.62 V, 70 C
-     - 68.84
-     - 10.79
+     - 68.86
+     - 10.77
      - 29.2
-     - 18.7
-     - 3.17
-     - 3.04
+     - 23.6
+     - 3.72
+     - 3.62
    * - tt, 1.80 V, 27 C
-     - 68.53
-     - 8.56
-     - 31.4
-     - 25.5
-     - 4.01
-     - 3.99
+     - 68.54
+     - 8.47
+     - 31.5
+     - 23.1
+     - 4.47
+     - 4.36
    * - sf, 1.62 V, 0 C
-     - 68.75
-     - 11.85
-     - 28.1
-     - 14.7
-     - 3.10
-     - 2.99
+     - 68.78
+     - 11.68
+     - 28.3
+     - 13.6
+     - 3.75
+     - 3.72
    * - ss, 1.62 V, 0 C
-     - 69.05
-     - 12.65
+     - 69.12
+     - 12.69
      - 27.3
-     - 13.7
-     - 2.83
-     - 2.78
+     - 19.2
+     - 3.43
+     - 3.38
 
 Retention
 ---------
@@ -245,12 +245,12 @@ Read access against temperature
 
 .. figure:: access_temperature.png
 
-   Read access at ss, 1.62 V, at the two temperatures of the CI run (extracted core, schematic periphery).
+   Read access at ss, 1.62 V, at the two temperatures of the CI run (extracted core and tiles, schematic control, predecoders, always-on cells and switch).
 
 Figures
 -------
 
-Each row of the specification and of the project is given below with its figure at each corner and the source of the figure. The transistor figures come from the schematic periphery around the extracted core, with the sequencer co-simulated. The model's figures come from the timed SystemVerilog model with parameters from block runs at the same corner.
+Each row of the specification and of the project is given below with its figure at each corner and the source of the figure. The transistor figures come from the extracted core and column and row tiles, with control, the predecoders, the always-on cells and the periphery switch at schematic level and the sequencer co-simulated. The rows of the tiles alone come from their own configurations. The model's figures come from the timed SystemVerilog model with parameters from block runs at the same corner.
 
 .. include:: datasheet_figures.rst
 
@@ -319,7 +319,7 @@ The read path's nets were budgeted from ``signoff extract`` of the column tile, 
 
 The tile's own row ``column_rbl_to_q`` (RBL at half supply to Q at half supply into a kit inverter and 10 fF) gives 0.517 ns at ss on the extracted tile, against 0.467 ns for the schematic without wire. The extracted rows also load rd_en with 41 fF and pre_n with 59 fF of wire in all 16 tiles, against estimates of 8 fF and 11.8 fF, so their drivers in the control block were widened (design failures, section "Read access on the first drawn column tile").
 
-VDDP reaches the columns along the column tiles' metal3 rail, which is 59.2 um long and 1 um wide: 59.2 squares, or 2.78 ohm at Magic's 0.047 ohm a square. About 3 mA of precharge current flows in the worst access cycle. Spread evenly along the rail and fed from the corner at one end, it drops 3 mA x 2.78 ohm / 2 = 4.2 mV at the far column, which the capacitance-only extraction does not show. A metal4 strap 5 um wide over the column strip (11.8 squares, 0.56 ohm) in parallel with the rail gives 0.46 ohm and 0.7 mV. Switch fingers in every column tile (three of 5 um) would instead need a VDD rail and a VDD n-well, 1.27 um from the VDDP well, in every tile. The column tile therefore carries the rail and leaves its metal4 free, and the assembly draws the strap. VSS has the same rail and the same strap. DROOP_SENTENCE
+VDDP reaches the columns along the column tiles' metal3 rail, which is 59.2 um long and 1 um wide: 59.2 squares, or 2.78 ohm at Magic's 0.047 ohm a square. About 3 mA of precharge current flows in the worst access cycle. Spread evenly along the rail and fed from the corner at one end, it drops 3 mA x 2.78 ohm / 2 = 4.2 mV at the far column, which the capacitance-only extraction does not show. A metal4 strap 5 um wide over the column strip (11.8 squares, 0.56 ohm) in parallel with the rail gives 0.46 ohm and 0.7 mV. Switch fingers in every column tile (three of 5 um) would instead need a VDD rail and a VDD n-well, 1.27 um from the VDDP well, in every tile. The column tile therefore carries the rail and leaves its metal4 free, and the assembly draws the strap. VSS has the same rail and the same strap. In the CI run of the commit "Share the plot layer set-up and the column tile's via stack with their first copies", row ``periphery_droop`` gave 4.59 % at ss, 70 C, 0.41 points or 6.6 mV under the 5 % limit, on the extracted tiles without rail resistance: the rail alone would leave 2.4 mV of that and the rail with the strap 5.9 mV. The far column's droop through the drawn strap is simulated once the assembly is drawn.
 
 The corner block (control, the predecoders, the always-on cells, the periphery switch and the sequencer's cells) is not drawn yet. The drawn core and tiles take 7,767 um2. The corner holds about 230 transistors, about 600 um2 at the core's density of 2.56 um2 a transistor, and the sequencer's cells take 393 um2 in the stock flow's layout, so the whole macro is estimated at about 8,800 um2 before the assembly sets its outline.
 

@@ -293,19 +293,19 @@ One reviewer who had no part in the plan's section "The whole macro drawn" read 
      - The first floorplan put the sense inverter 15 to 20 um up the column and the Q isolation 40 um from its driver, an estimated 90 to 170 ps on a read access with 100 ps of headroom.
      - high
      - The column tile has the RBL precharge, keeper and sense inverter at the array edge and the Q isolation beside the Q driver, every column drawn the same way round. The read path's nets are budgeted from the tile's extraction against the schematic's estimates (datasheet, section "Layout").
-     - Row ``read_access_switched`` at ss, 0 C on the extracted core and tiles, and the column tile's own row ``column_rbl_to_q`` at ss.
+     - Row ``read_access_switched`` at ss, 0 C on the extracted core and tiles (1.569 ns against 1.625 ns in the CI run of the commit "Share the plot layer set-up and the column tile's via stack with their first copies"), and the column tile's own row ``column_rbl_to_q`` at ss (0.517 ns against 0.8 ns). The first drawn tile missed the row (design failures, section "Read access on the first drawn column tile").
    * - 22
      - Listing the assembly as the macro's drawn leaf would hide the core's layout, float every hold and probe that moves into a drawn block, and leave the model's block decks on schematics without wire loads.
      - high
      - ``signoff/persist8t.toml`` lists the core, the column tile and the row tile as drawn leaves, and the decks include the levels above them. No deck holds or probes a node inside a tile, and the model's block decks run on the same extracted tiles.
-     - The model rows and the sleep and leakage rows at every corner on the extracted tiles. The assembly's own analog configuration comes with the assembly.
+     - The model rows and the sleep and leakage rows at every corner on the extracted tiles (model read access within 5.5 to 8.2 % of the transistors, macro sleep current 0.28 to 3.27 % of standby, in the CI run of the commit "Share the plot layer set-up and the column tile's via stack with their first copies"). The assembly's own analog configuration comes with the assembly.
    * - 23
      - About 3 mA of precharge current reaches the far column through some 75 um of VDDP rail from a switch in the corner, an estimated 4 to 10 mV more droop that a capacitance-only extraction never shows, against 6 mV left under the 5 % limit at ss, 70 C.
      - medium
      - A squares calculation of the drawn rails chose a 1 um metal3 VDDP rail in every column tile and leaves the column strip free of metal4 for a 5 um VDDP strap that the assembly drops onto it (datasheet, section "Layout").
-     - Row ``periphery_droop`` at ss on the extracted tiles, which holds no rail resistance, with the calculation beside it. The far column's droop through the drawn strap belongs to the assembly and is not simulated yet.
+     - Row ``periphery_droop`` at ss on the extracted tiles, which holds no rail resistance (4.59 % at 70 C in the CI run of the commit "Share the plot layer set-up and the column tile's via stack with their first copies"), with the calculation beside it. The far column's droop through the drawn strap belongs to the assembly and is not simulated yet.
    * - 24
      - The planted faults in blocks that get drawn patch schematics, so once the blocks are drawn they break only LVS and are no longer caught by their rows.
      - medium
      - ``keeper_missing`` is a patch of the column tile's script, with a build step that draws the tile again, and the new layout fault ``row_clamp_gate_on_wordline`` moves the RWL clamp's gate contact of the row tile onto the word line. ``switch_minimum_length`` and ``clamp_wire`` patch the periphery switch's schematic and the core's script, which are not redrawn by this step.
-     - The faults stage of CI (rows ``rbl_margin_cold`` and the row tile's ``row_rwl_rise``), each tried on a copy with ``signoff sim`` first.
+     - The faults stage of CI: ``keeper_missing`` on row ``rbl_margin_cold`` (-44.6 mV at sf in the CI run of the commit "Share the plot layer set-up and the column tile's via stack with their first copies") and ``row_clamp_gate_on_wordline`` on the row tile's ``row_rwl_level`` (88.8 % against at least 98 % in a ``signoff sim`` run at ss on a patched copy), each tried on a copy with ``signoff sim`` first.

@@ -1,12 +1,14 @@
 Simulation
 ==========
 
-Every figure of persist8t comes from a bench that ``signoff`` runs at the corners of its row. A bench is a short ngspice deck in ``benches/``, or a command that runs several decks or a logic tool. Every transistor bench of the macro simulates the schematic periphery around the core extracted from its layout, with the power sequencer co-simulated in Icarus through ``d_cosim``. The write margin and the butterfly of the retention bench are the exceptions, because they simulate the schematic cell alone.
+Every figure of persist8t comes from a bench that ``signoff`` runs at the corners of its row. A bench is a short ngspice deck in ``benches/``, or a command that runs several decks or a logic tool. Every transistor bench of the macro simulates the core and the column and row tiles extracted from their layouts, inside the schematic levels above them (control, the predecoders, the always-on cells and the periphery switch), with the power sequencer co-simulated in Icarus through ``d_cosim``. The write margin and the butterfly of the retention bench are the exceptions, because they simulate the schematic cell alone.
 
 Benches
 -------
 
 Every deck includes the macro fixture ``benches/macro.sp``, which holds the macro, its ground and load supplies and the output loads, and one of two files with the VDD and VDDA sources: ideal sources in every deck but the wake bench, which feeds both through 1 ohm with no decoupling so that it gives the droop at the pins on wake. With the resistors the wake bench at ss gave its first correct read after 69.050 ns against 69.053 ns with ideal sources, and at ff a droop of 5.25 mV at 5.40 mA of inrush (``signoff sim`` runs). ``make`` generates the stimuli and the held cell states from cycle lists with ``benches/gen_decks.py`` and writes them to ``build/benches/``. Each deck keeps its measurement in its own ``.control`` block or in a post script built on ``benches/measure.py``.
+
+Each drawn tile has a configuration of its own with one short bench on the extracted tile alone. ``benches/column_read.sp`` reads a stored 1 through 16 schematic cells and the core's extracted RBL wire (17.6 fF) and times RBL at half supply to Q at half supply into a kit inverter and 10 fF. ``benches/row_rise.sp`` and ``benches/row_level.sp`` drive one word of 16 cells with the core's extracted word line wire (15.3 fF and 19.2 fF) and give the word lines' rise to 90 % and their levels at the end of each phase. The levels have a deck of their own, so that a word line that never reaches 90 % still gives its level.
 
 The decks reach the cells by the extracted core's flat node names (``xdut.xcore.xr0_xc0_q``). Those names exist only in the extracted netlist, so the macro benches do not run with ``--schematic``.
 
@@ -45,7 +47,7 @@ The Makefile sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which puts ngspice'
 Bench times
 -----------
 
-After ``make test``, ``.ci/run`` prints the run time of every bench and planted fault with ``benches/bench_times.py``. Each time is the sum of the runs' times, taken from their deck and log file times with eight runs at once on 8 cores. It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. Every CI run below is a ``.ci/run`` on a clean clone on 8 cores. For the first of them the faults' times were taken from the same file times in the faults' run folders, because the script printed no fault times then.
+After ``make test``, ``.ci/run`` prints the run time of every bench and planted fault with ``benches/bench_times.py``. Each time is the sum of the runs' times, taken from their deck and log file times with eight runs at once on 8 cores (seven since the seventh run below, which sizes the runs by memory). It is therefore close to the CPU time of the runs, but includes the slowdown that the runs cause one another. Every CI run below is a ``.ci/run`` on a clean clone on 8 cores. For the first of them the faults' times were taken from the same file times in the faults' run folders, because the script printed no fault times then.
 
 .. list-table:: CI runs, with times in run-minutes unless marked
    :header-rows: 1
@@ -113,6 +115,15 @@ After ``make test``, ``.ci/run`` prints the run time of every bench and planted 
      - 1.3
      - 184.7
      - 8.1
+   * - Seventh
+     - "Share the plot layer set-up and the column tile's via stack with their first copies"
+     - The fourth's, on the extracted column and row tiles, with seven runs at once
+     - 1754
+     - 172.1
+     - 10.3
+     - 1.4, and 0.3 for the tiles'
+     - 184.1
+     - 8.2 (function)
 
 The changes of the second run are recorded in the design failures, section "CPU time of the sign-off". The fourth run gave the same figures as the third, because only the function bench's settings and the switch fault's row changed, and the function bench's bit errors and word line faults stayed at 0. The fifth and sixth runs gave the fourth's figures again. Before the periphery switch, earlier CI runs took 29.6 and 31.0 minutes of ``make test`` without the model, sequencer and flow benches, and 35.1, 31.9 and 32.8 minutes with them. In the third to sixth runs ``make test`` took 21.2 to 33.0 minutes. From the fourth run on it stayed within the specification's 30-minute aim, which stood in ``signoff/pending`` (``ci_time_30_min``) until then.
 
@@ -280,7 +291,7 @@ The sum moves by up to about 30 % from one CI run to the next with the same deck
 
 The second run needed 28 % fewer run-minutes than the first, the third 33 % fewer and the fifth 45 % fewer, not half. The budget of 110 run-minutes a configuration with its faults is not met (``signoff/pending``, row ``ci_run_budget``). In the sixth run ``signoff/persist8t.toml`` with its faults took 183.4 run-minutes. In the fourth to sixth runs no single run took more than 10 minutes, the budget's limit for one run. The function runs are bound by their own device evaluation, since a Newton iteration of the whole macro evaluates about 2,600 kit transistors. The retention bench's 155 runs are bound by the netlist's expansion, about 11 s of each run's 15 s. The design failures, section "CPU time of the sign-off", give the attempts and why the present benches can't reach the budget.
 
-On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the fifth and fourth runs' 149.3 and 201.4 run-minutes would take about 75 to 101 minutes, plus a few minutes of layout, tests and flow. That is an estimate from the run-minutes, not a run.
+On a machine with fewer than eight cores, ``make test`` runs one simulation a core (``JOBS``). On 2 cores the fifth and fourth runs' 149.3 and 201.4 run-minutes would take about 75 to 101 minutes, and the seventh run's 184.1 about 92 minutes, plus a few minutes of layout, tests and flow, within CI's 120 minutes. That is an estimate from the run-minutes, not a run. The seventh run's largest peak resident size of a run was 2.7 GB (every whole-macro bench), the core's bench 1.6 GB and each tile's 0.2 GB or less, as ``benches/bench_times.py`` printed them.
 
 Simulator settings
 ------------------

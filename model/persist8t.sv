@@ -4,24 +4,25 @@
 module persist8t #(
     parameter int  WAKE_CYCLES          = 2,
 
-    // Defaults: the model bench at ss, 1.62 V, 0 C (signoff sim of the bench model on the
-    // extracted core). The model bench sets every one of them at its own corner.
+    // Defaults: the model bench at ss, 1.62 V, 0 C, on the extracted core and tiles (the CI run
+    // of the commit "Share the plot layer set-up and the column tile's via stack with their
+    // first copies"). The model bench sets every one of them at its own corner.
 
     // Read path
-    parameter real CLOCK_BUFFER_NS      = 0.4046,
-    parameter real WORD_LINE_NS         = 0.1989,
-    parameter real RBL_CAP_FF           = 31.34,
-    parameter real SENSE_SWING_V        = 0.8036,
-    parameter real READ_CURRENT_UA      = 82.98,
-    parameter real SENSE_LATCH_NS       = 0.4007,
+    parameter real CLOCK_BUFFER_NS      = 0.3930,
+    parameter real WORD_LINE_NS         = 0.2256,
+    parameter real RBL_CAP_FF           = 32.26,
+    parameter real SENSE_SWING_V        = 0.7780,
+    parameter real READ_CURRENT_UA      = 83.20,
+    parameter real SENSE_LATCH_NS       = 0.4028,
     parameter real LOAD_CAP_FF          = 13.83,
-    parameter real DRIVE_CURRENT_UA     = 100.3,
+    parameter real DRIVE_CURRENT_UA     = 90.21,
 
     // Array supply
     parameter real VDD_V                = 1.62,
     parameter real RETENTION_V          = 1.2204,
     parameter real HOLD_V               = 0.17,
-    parameter real VVDD_CAP_FF          = 1396.0,
+    parameter real VVDD_CAP_FF          = 1395.6,
     parameter real HEADER_CURRENT_UA    = 193.7,
 
     // Array leakage

@@ -260,11 +260,11 @@ module sequencer_tb;
                     dut.read_access_ns));
 
     // The model's default parameters come from the model bench at ss, where the transistors
-    // read in 1.5254 ns behind the periphery switch (read_access at ss, 0 C). The model's 1.4194 ns
-    // is 6.9 % fast, which the model_access row allows, but not this 15 ps band, so the case
-    // stands as a listed miss.
-    listed_check("default model access within 15 ps of the transistors' 1.5254 ns at ss",
-                 dut.read_access_ns > 1.5254 - AccessToleranceNs && dut.read_access_ns < 1.5254 + AccessToleranceNs,
+    // read in 1.5691 ns behind the periphery switch (read_access at ss, 0 C, on the extracted
+    // core and tiles). The model's 1.447 ns is 7.8 % fast, which the model_access row allows, but
+    // not this 15 ps band, so the case stands as a listed miss.
+    listed_check("default model access within 15 ps of the transistors' 1.5691 ns at ss",
+                 dut.read_access_ns > 1.5691 - AccessToleranceNs && dut.read_access_ns < 1.5691 + AccessToleranceNs,
                  $sformatf("model access %0.4f ns", dut.read_access_ns));
 
     // Enter sleep with a write in the entry cycle

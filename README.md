@@ -52,47 +52,43 @@ Every pin of the macro is listed here. The datasheet gives the timing of the inp
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone) of the commit "Run the function bench at a relative tolerance of 3e-3 with a 2 ns largest step, and judge the periphery switch fault on the sleep current row at the fast corner alone". In that run the five planted faults of the macro (`keeper_missing`, `clamp_wire`, `clamp_wire_model`, `wake_cycles_zero` and `switch_minimum_length`) failed their rows, and the layout fault `header_source_on_vvdd` failed LVS of the core. The faults gave these figures:
+The figures below come from the CI run (`.ci/run` on a clean clone) of the commit "Share the plot layer set-up and the column tile's via stack with their first copies", with the core and the 16 column and 16 row tiles simulated from their extracted layouts. In that run every planted fault failed its row: `keeper_missing` gave an RBL margin of -44.6 mV at sf, `clamp_wire` a retention leakage of 131,255 % at ff, `clamp_wire_model` a model retention leakage of 99.7 % at ff, `wake_cycles_zero` 14 failed checks of the sequencer bench, `switch_minimum_length` a macro sleep current of 58.7 % of standby at ff, `header_source_on_vvdd` the core's LVS, and `row_clamp_gate_on_wordline` the row tile's word line level.
 
-- `keeper_missing`: -56.3 mV of RBL margin at sf
-- `clamp_wire`: 131,028 % retention leakage at ff
-- `clamp_wire_model`: 99.7 % model retention leakage at ff
-- `wake_cycles_zero`: 14 failed checks of the sequencer bench
-- `switch_minimum_length`: macro sleep current at 69.5 % of standby at ff, in row `macro_sleep_current_fast`, which judges that ratio at ff alone. In the CI run before, which judged the fault on row `macro_sleep_current`, that row was above 20 % at 4 of the 5 corners
-
-Both `signoff/persist8t.toml` and `signoff/persist8t_core.toml` ended in SIGNOFF PASS. The transistor figures come from the periphery at schematic level around the extracted core (the drawn array and header, with its extracted wire capacitance), with the sequencer co-simulated, except the write margin, which comes from the schematic bit cell alone. That run predates the split of the periphery into the tiles shown above. The model rows come from the timed model, with parameters from block runs at the same corner. The datasheet gives every row at each corner with its source, the sleep and standby current of the whole macro split into array and periphery, and the time that VVDD takes to settle after the sleep entry.
+Every configuration in `signoff/` ended in SIGNOFF PASS. The transistor figures come from the extracted core and tiles, with control, the predecoders, the always-on cells and the periphery switch at schematic level with their estimated wire loads, and with the sequencer co-simulated. The write margin comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs on the same extracted core and tiles at each corner. In that run the fault `row_clamp_gate_on_wordline` failed its row because the rise and level measures then shared one deck, whose rise measure found no crossing; the level now has a deck of its own, and a `signoff sim` run of it at ss on a patched copy gave 88.8 % (limit at least 98 %).
 
 | Row (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Function bit errors, checkerboard and inverse at 50 MHz (0) | 0 | 0 | 0 | 0 | 0 |
 | Word line faults in reads (0) | 0 | 0 | 0 | 0 | 0 |
-| Precharge order margin, ns, order bench at trtol 1 (at least 0) | 0.120 | 0.197 | 0.079 | 0.150 | 0.166 |
+| Precharge order margin, ns, order bench at trtol 1 (at least 0) | 0.109 | 0.177 | 0.071 | 0.132 | 0.149 |
 | Retention level VVDD, V (nominal run) | 1.278 | 1.221 | 1.285 | 1.009 | 0.911 |
 | Hold SNM mean, 30 samples, mV | 533.8 | 528.1 | 520.3 | 302.5 | 305.2 |
 | Hold SNM sigma, 30 samples, mV | 33.5 | 33.4 | 30.4 | 42.2 | 31.7 |
 | Hold SNM mean - 4 sigma, mV (at least 60) | 399.7 | 394.6 | 398.8 | 133.7 | 178.5 |
-| VVDD shift for gmin 1e-16 to 1e-17 S, mV (at most 5) | 0.010 | 1.294 | 0.004 | 0.006 | 0.0002 |
+| VVDD shift for gmin 1e-16 to 1e-17 S, mV (at most 5) | 0.006 | 1.939 | 0.004 | 0.003 | 0.0002 |
 | Cells out of state: held point and 100 s after the release of the holds (0) | 0 | 0 | 0 | 0 | 0 |
-| Cells out of state where the wake bench starts, and at the end of the leakage bench's retention window and of its 10 s sleep (0, 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Cells out of state where the wake bench starts, and at the end of the leakage bench's retention window and of its sleep (0, 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Header gate below VDD where the wake bench starts, mV (at most 50) | 0 | 0 | 0 | 0 | 0 |
 | Write margin, mV (at least 100) | 706 | 543 | 868 | 748 | 443 |
 | Bit errors after a 1 us sleep, all 16 words (0) | 0 | 0 | 0 | 0 | 0 |
 | Wake request to first correct read, ns (at most 100 at ss) | | 69.1 | | | |
-| Highest word line in sleep, through VDDP's fall and rise, mV (at most 100) | 25.5 | 13.7 | 23.6 | 14.7 | 18.7 |
-| RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 921.2 | 899.6 | |
-| Read access, ns (at most 5, stretch 3.2; behind the switch at most 1.625) | | 1.525 (0 C), 1.506 (70 C) | | | |
-| VDDP below VDD in the worst access cycle, % (at most 5) | | 4.32 (0 C), 4.63 (70 C) | | | |
+| Highest word line in sleep, through VDDP's fall and rise, mV (at most 100) | 23.1 | 19.2 | 21.0 | 13.6 | 23.6 |
+| RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 864.2 | 880.6 | |
+| Read access, ns (at most 5, stretch 3.2; behind the switch at most 1.625) | | 1.569 (0 C), 1.546 (70 C) | | | |
+| VDDP below VDD in the worst access cycle, % (at most 5) | | 4.23 (0 C), 4.59 (70 C) | | | |
 | Array leakage in retention over standby, % (at most 40, stretch 25) | | | 5.28 | | |
-| Macro current in sleep over standby, VDD and VDDA, % (at most 20) | 0.41 | 1.11 | 0.45 | 3.52 | 2.37 |
-| Power at 50 MHz, mW (at most 0.4) | 0.161 | | | | |
-| Model read access against the transistors, % (at most 10) | 5.54 | 6.68 | 4.69 | 7.13 | 5.74 |
+| Macro current in sleep over standby, VDD and VDDA, % (at most 20) | 0.28 | 1.17 | 0.38 | 3.27 | 1.68 |
+| Power at 50 MHz, mW (at most 0.4) | 0.191 | | | | |
+| Model read access against the transistors, % (at most 10) | 6.45 | 7.34 | 5.54 | 8.25 | 6.68 |
 | Model retention leakage over standby, % (at most 40) | | | 5.28 | | |
 | Sequencer bench failed checks, reset unknowns (0, 0) | 0, 0 | | | | |
 | Sequencer flow: router violations (0), setup and hold slack at slow and fast, ns (at least 0) | 0; 4.459, 0.560; 5.788, 0.202 | | | | |
+| Column tile alone: RBL to Q, ns (at most 0.8) | | 0.517 | | | |
+| Row tile alone: RWL and WWL rise to 90 %, ns (at most 0.8); their levels at the end of the phase, % (at least 98) | | 0.320, 0.347; 100, 100 | | | |
 
-The RBL margin at sf is a row of the project (`rbl_margin_cold`), because a missing keeper shows only at the cold corners. The model's read access moved from 2.2 to 4.1 % in the CI run before the periphery switch to 4.7 to 7.1 % in this one, because the model's blocks are measured at VDD and the transistors now read through the switch. The crossings record gives the shortest bench of each block where the supply and temperature ranges cross, and every block met its rows there.
+The RBL margin at sf is a row of the project (`rbl_margin_cold`), because a missing keeper shows only at the cold corners. The drawn tiles' wire made the read access slower than the 1.525 ns that the schematic periphery gave at ss, 0 C; the read path was redrawn and widened to bring it back within 1.625 ns (datasheet, section "Layout"). The crossings record gives the shortest bench of each block where the supply and temperature ranges cross, with the periphery at schematic level.
 
-The macro's current in sleep in the table leaves out the sequencer's own logic, because the benches co-simulate it through `d_cosim`, which draws no current. By the kit's Liberty the 31 cells of its stock-flow netlist leak about 0.09 nA at tt, 25 C and 234 nA at ff, 100 C, 1.95 V, against the sleeping array's 0.16 nA at tt and 26.6 nA at ff, 70 C. Added whole to the macro's sleep current at ff, that estimate would raise the ratio there from 0.45 % to about 4.4 %, still within the 20 % limit. A transistor-level figure of the sequencer in sleep comes with the corner block, where its cells join the macro (datasheet, section "Sleep current").
+The macro's current in sleep in the table leaves out the sequencer's own logic, because the benches co-simulate it through `d_cosim`, which draws no current. By the kit's Liberty the 31 cells of its stock-flow netlist leak about 0.09 nA at tt, 25 C and 234 nA at ff, 100 C, 1.95 V, against the sleeping array's 0.16 nA at tt and 26.6 nA at ff, 70 C. Added whole to the macro's sleep current at ff (27.0 nA against 7,035 nA in standby), that estimate would raise the ratio there from 0.38 % to about 3.7 %, still within the 20 % limit. A transistor-level figure of the sequencer in sleep comes with the corner block, where its cells join the macro (datasheet, section "Sleep current").
 
 ## Building and testing
 
