@@ -124,6 +124,15 @@ After ``make test``, ``.ci/run`` prints the run time of every bench and planted 
      - 1.4, and 0.3 for the tiles'
      - 184.1
      - 8.2 (function)
+   * - Eighth
+     - "Give the CI run on the extracted tiles, judge the row tile's fault on the word line level in a deck of its own, and take the model's defaults from the extracted tiles"
+     - The seventh's, with the row tile's level in a deck of its own
+     - 1913
+     - 164.1
+     - 11.9
+     - 1.2, and 0.5 for the tiles'
+     - 177.7
+     - 7.3 (function)
 
 The changes of the second run are recorded in the design failures, section "CPU time of the sign-off". The fourth run gave the same figures as the third, because only the function bench's settings and the switch fault's row changed, and the function bench's bit errors and word line faults stayed at 0. The fifth and sixth runs gave the fourth's figures again. Before the periphery switch, earlier CI runs took 29.6 and 31.0 minutes of ``make test`` without the model, sequencer and flow benches, and 35.1, 31.9 and 32.8 minutes with them. In the third to sixth runs ``make test`` took 21.2 to 33.0 minutes. From the fourth run on it stayed within the specification's 30-minute aim, which stood in ``signoff/pending`` (``ci_time_30_min``) until then.
 

@@ -54,7 +54,7 @@ Every pin of the macro is listed here. The datasheet gives the timing of the inp
 
 The figures below come from the CI run (`.ci/run` on a clean clone) of the commit "Share the plot layer set-up and the column tile's via stack with their first copies", with the core and the 16 column and 16 row tiles simulated from their extracted layouts. In that run every planted fault failed its row: `keeper_missing` gave an RBL margin of -44.6 mV at sf, `clamp_wire` a retention leakage of 131,255 % at ff, `clamp_wire_model` a model retention leakage of 99.7 % at ff, `wake_cycles_zero` 14 failed checks of the sequencer bench, `switch_minimum_length` a macro sleep current of 58.7 % of standby at ff, `header_source_on_vvdd` the core's LVS, and `row_clamp_gate_on_wordline` the row tile's word line level.
 
-Every configuration in `signoff/` ended in SIGNOFF PASS. The transistor figures come from the extracted core and tiles, with control, the predecoders, the always-on cells and the periphery switch at schematic level with their estimated wire loads, and with the sequencer co-simulated. The write margin comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs on the same extracted core and tiles at each corner. In that run the fault `row_clamp_gate_on_wordline` failed its row because the rise and level measures then shared one deck, whose rise measure found no crossing; the level now has a deck of its own, and a `signoff sim` run of it at ss on a patched copy gave 88.8 % (limit at least 98 %).
+Every configuration in `signoff/` ended in SIGNOFF PASS. The transistor figures come from the extracted core and tiles, with control, the predecoders, the always-on cells and the periphery switch at schematic level with their estimated wire loads, and with the sequencer co-simulated. The write margin comes from the schematic bit cell alone. The model rows come from the timed model, with parameters from block runs on the same extracted core and tiles at each corner. In that run the fault `row_clamp_gate_on_wordline` failed its row because the rise and level measures then shared one deck, whose rise measure found no crossing. The level now has a deck of its own, and the CI run of the next commit, "Give the CI run on the extracted tiles, judge the row tile's fault on the word line level in a deck of its own, and take the model's defaults from the extracted tiles", gave every figure of the table again and 88.8 % for the fault (limit at least 98 %).
 
 | Row (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
