@@ -78,7 +78,8 @@ xwrite_phase_n_d write_phase_n write_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.
 * that the read access at ss stays within its limit.
 xdrive_rd_en_n rd_en read_phase_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 xdrive_rd_en_p rd_en read_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58
-* The write phase has the cycle's low half to spare, so wr_en keeps 5 um.
+* wr_en keeps 5 um: its row tiles carry the same wire, but a write is off the read access path,
+* and the function bench writes every word at every corner with it.
 xdrive_wr_en_n wr_en write_phase_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xdrive_wr_en_p wr_en write_phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
 
