@@ -1,7 +1,7 @@
 persist8t datasheet
 ===================
 
-persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell with a separate two-transistor read stack, so a read never disturbs the storage nodes. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery is switched off behind a PMOS from VDD, with the bit lines parked at 0 and every word line clamped to VSS. The macro keeps its data through sleep and wakes to a correct read within 100 ns.
+persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell with a separate two-transistor read stack, so a read never disturbs the storage nodes. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery is switched off behind a PMOS from VDD, with the bit lines parked at 0 and every word line clamped to VSS. The macro keeps its data through sleep and wakes to a correct read within 100 ns with CLK at 50 MHz.
 
 The macro holds no feedback amplifier and no self-biased block, so it has no stability or start-up figure. The read path is a skewed inverter with a keeper, and the clamp is a diode-connected device on the supply, not a regulator. No noise figure applies: a read resolves a full-swing read bit line, and the retention margin is the hold static noise margin given below.
 
@@ -39,13 +39,13 @@ A read or write takes one clock cycle. With CE = 1 at the rising edge of CLK, th
      - Write data
    * - Q[15:0]
      - output
-     - Read data, valid from the read access time after the rising edge of a read until the next read starts. Forced to 0 while the macro is isolated (in sleep and during wake)
+     - Read data, valid from the read access time after the rising edge of a read until the next read starts. Forced to 0 from the sleep entry edge until READY rises. From READY until the first read, Q holds the read latch's state, which is arbitrary after a sleep
    * - SLEEP
      - input
      - 1 requests retention, 0 requests the active mode, sampled at the falling edge of CLK. No read may be issued while SLEEP is 1
    * - RST_N
      - input
-     - Asynchronous reset of the power sequencer, active low. Reset gives the retention state
+     - Asynchronous reset of the power sequencer, active low. Reset gives the retention state. Hold low at power-up until a falling edge of CLK has passed
    * - READY
      - output
      - 1 while accesses are accepted
@@ -77,7 +77,7 @@ Timing
      - at most 5 ns (table below)
    * - Longest high phase of CLK during a read
      - 1 ms, held by the read bit line keeper
-   * - Wake request to first correct read, ss, 1.62 V, 0 C
+   * - Wake request to first correct read, ss, 1.62 V, 0 C, CLK at 50 MHz
      - at most 100 ns (table below)
 
 Sleep and wake
@@ -87,17 +87,17 @@ You request sleep by setting SLEEP to 1. At the next falling edge of CLK the seq
 
 In sleep, VVDD decays from VDD to the clamp's retention level. The time that the decay takes is given at each corner in "Sleep current"; it is longest at ss, 369 ms.
 
-You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge.
+You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge. The wake is counted in cycles of CLK, so a slower clock lengthens it in proportion, and at 25 MHz it takes longer than 100 ns.
 
 .. code-block:: text
 
     CLK    _/‾\_/‾\_/‾\_ ... stopped ... _/‾\_/‾\_/‾\_/‾\_/‾\_
-    SLEEP  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
-    VVDD   ‾‾‾‾‾‾‾\___ retention level ___________/‾‾‾‾‾‾‾‾‾
-    READY  ‾‾‾‾‾‾\_____________________________________/‾‾‾‾
-    Q      == data =\___________ 0 _____________________X== read
+    SLEEP  _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________
+    VVDD   ‾‾‾‾‾‾‾‾\___ retention level _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    READY  ‾‾‾‾‾‾‾\_________________________________/‾‾‾‾‾‾‾‾‾
+    Q      == data\_______________ 0 _______________XXX== read
 
-Reset (RST_N = 0) puts the sequencer in the retention state. Give RST_N a falling edge, or hold it low across a falling edge of CLK, so that an event-driven simulator leaves no output unknown.
+Reset (RST_N = 0) puts the sequencer in the retention state. The sequencer's state is undefined until it is reset, so hold RST_N low at power-up across a falling edge of CLK.
 
 .. figure:: wake_ss.png
 
@@ -179,7 +179,7 @@ The table leaves out the sequencer's own logic. The benches co-simulate it throu
 Periphery switch and wake
 -------------------------
 
-The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). On the extracted core and tiles, its VDDP droop in the worst access cycle at ss was 4.23 % of VDD at 0 C and 4.59 % at 70 C, and read access behind it 1.569 ns at 0 C. With the periphery at schematic level the same figures were 4.32 %, 4.63 % and 1.525 ns, against 1.477 ns for the macro without the switch. The figures below come from the wake bench in the ``.ci/run`` of the commit "Share the plot layer set-up and the column tile's via stack with their first copies" (extracted core and tiles, schematic control, predecoders, always-on cells and switch). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The wake bench feeds VDD and VDDA each through 1 ohm of supply resistance with no decoupling. The inrush is the peak of the VDD and VDDA current together on wake, and the droop is the largest fall of the VDD or VDDA pin below the supply from the wake request to READY, both simulated with those resistors.
+The periphery switch is a PMOS of 240 um in 48 fingers at L = 0.25 um (``persist_periphery_switch``). On the extracted core and tiles, its VDDP droop in the worst access cycle at ss was 4.23 % of VDD at 0 C and 4.59 % at 70 C, and read access behind it 1.569 ns at 0 C. With the periphery at schematic level the same figures were 4.32 %, 4.63 % and 1.525 ns, against 1.477 ns for the macro without the switch. The figures below come from the wake bench, with CLK at 50 MHz, in the ``.ci/run`` of the commit "Share the plot layer set-up and the column tile's via stack with their first copies" (extracted core and tiles, schematic control, predecoders, always-on cells and switch). The bench starts asleep at the retention operating point, wakes with a read held on word 0, and reads back the word written in the cycle that entered sleep. The release delay is the time from the periphery switch's gate falling to the release signal rising, and the next column gives the time from the release to READY. The wake bench feeds VDD and VDDA each through 1 ohm of supply resistance with no decoupling. The inrush is the peak of the VDD and VDDA current together on wake, and the droop is the largest fall of the VDD or VDDA pin below the supply from the wake request to READY, both simulated with those resistors.
 
 .. list-table:: Wake figures at each corner
    :header-rows: 1

@@ -309,3 +309,21 @@ One reviewer who had no part in the plan's section "The whole macro drawn" read 
      - medium
      - ``keeper_missing`` is a patch of the column tile's script, with a build step that draws the tile again, and the new layout fault ``row_clamp_gate_on_wordline`` moves the RWL clamp's gate contact of the row tile onto the word line. ``switch_minimum_length`` and ``clamp_wire`` patch the periphery switch's schematic and the core's script, which are not redrawn by this step.
      - The faults stage of CI: ``keeper_missing`` on row ``rbl_margin_cold`` (-44.6 mV at sf in the CI run of the commit "Share the plot layer set-up and the column tile's via stack with their first copies") and ``row_clamp_gate_on_wordline`` on the row tile's ``row_rwl_level`` (88.8 % against at least 98 % in a ``signoff sim`` run at ss on a patched copy), each tried on a copy with ``signoff sim`` first.
+
+Findings on the user documents
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 25
+     - The pin tables promised Q at 0 until the first read, the 100 ns wake left out its 50 MHz clock, and reset read as a simulator matter.
+     - medium
+     - The README and datasheet state all three.
+     - None, documents only.

@@ -27,7 +27,7 @@ Sequencer testbenches and flow
 - a write in the cycle that enters sleep, and a read issued while SLEEP is 1, which the model flags;
 - a clock stopped in sleep and before the entry edge.
 
-``tests/sequencer_reset_tb.sv`` counts every sequencer output that is unknown after reset. It applies reset at power-up with CLK and SLEEP unknown, low, high or toggling, and in each state with the clock running or stopped. ``benches/sequencer.sh`` runs both testbenches in Icarus as the bench ``sequencer`` and prints ``failures`` and ``reset_unknowns``. Note that an asynchronous reset held low from time zero without an edge leaves the outputs unknown in Icarus until the first falling clock edge. The reset test therefore applies reset as an edge, and the datasheet asks for one.
+``tests/sequencer_reset_tb.sv`` counts every sequencer output that is unknown after reset. It applies reset at power-up with CLK and SLEEP unknown, low, high or toggling, and in each state with the clock running or stopped. ``benches/sequencer.sh`` runs both testbenches in Icarus as the bench ``sequencer`` and prints ``failures`` and ``reset_unknowns``. Note that an asynchronous reset held low from time zero without an edge leaves the outputs unknown in Icarus until the first falling clock edge. The reset test therefore applies reset as an edge. RST_N held low across a falling edge of CLK, as the datasheet asks at power-up, also clears them.
 
 ``flow/run_flow.sh`` takes the sequencer through the kit's stock OpenROAD flow on sky130hd, from synthesis to the finished layout, in a run folder outside the sources. It then times the routed layout with OpenSTA at the slow corner (ss, 100 C, 1.60 V, max RC) and the fast corner (ff, -40 C, 1.95 V, min RC), one at a time, with a 5 % derate, and prints the router's violations and the setup and hold slack. The flow's ``make lvs`` target fails as installed, so the script leaves it out, and the sequencer's layout gets no LVS check.
 

@@ -1,7 +1,7 @@
 persist8t
 =========
 
-persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell whose read port is a separate two-transistor stack, so a read never loads the storage nodes and the cell is sized for hold and write alone. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery (control, the predecoders, and the row and column tiles) is switched off behind a PMOS from VDD, so the macro's sleep current falls with its array's. The macro wakes to a correct read within 100 ns. A SystemVerilog power-mode sequencer drops the header, isolates the outputs and, on wake, counts clock cycles before it accepts accesses again.
+persist8t is a 16-word by 16-bit SRAM hard macro on SKY130 for the packet buffer of a duty-cycled radio. Every bit is an 8T cell whose read port is a separate two-transistor stack, so a read never loads the storage nodes and the cell is sized for hold and write alone. In sleep the array runs from a virtual supply (VVDD) that a diode-connected PMOS clamp holds about one threshold below VDD, and the periphery (control, the predecoders, and the row and column tiles) is switched off behind a PMOS from VDD, so the macro's sleep current falls with its array's. The macro wakes to a correct read within 100 ns with CLK at 50 MHz. A SystemVerilog power-mode sequencer drops the header, isolates the outputs and, on wake, counts clock cycles before it accepts accesses again.
 
 The circuits are hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, simulated in ngspice 45 with the sequencer co-simulated in Icarus through `d_cosim`.
 
@@ -45,9 +45,9 @@ Every pin of the macro is listed here. The datasheet gives the timing of the inp
 | WE | input | VDDP (control) | 1 writes D to word A, 0 reads word A to Q |
 | A[3:0] | input | VDDP (predecoders) | Word address |
 | D[15:0] | input | VDDP (column tiles) | Write data |
-| Q[15:0] | output | VDDP (column tiles), with an isolation device on an always-on gate | Read data, valid from the read access time after the rising edge of a read until the next read starts. Forced to 0 while the macro is isolated (in sleep and during wake) |
+| Q[15:0] | output | VDDP (column tiles), with an isolation device on an always-on gate | Read data, valid from the read access time after the rising edge of a read until the next read starts. Forced to 0 from the sleep entry edge until READY rises. From READY until the first read, Q holds the read latch's state, which is arbitrary after a sleep |
 | SLEEP | input | VDD (sequencer) | 1 requests retention and 0 the active mode, sampled at the falling edge of CLK. No read may be issued while SLEEP is 1 |
-| RST_N | input | VDD (sequencer) | Asynchronous reset of the power sequencer, active low. Reset gives the retention state |
+| RST_N | input | VDD (sequencer) | Asynchronous reset of the power sequencer, active low. Reset gives the retention state. Hold low at power-up until a falling edge of CLK has passed |
 | READY | output | VDD (sequencer's output cell) | 1 while accesses are accepted |
 
 ## Results
@@ -71,7 +71,7 @@ Every configuration in `signoff/` ended in SIGNOFF PASS. The transistor figures 
 | Header gate below VDD where the wake bench starts, mV (at most 50) | 0 | 0 | 0 | 0 | 0 |
 | Write margin, mV (at least 100) | 706 | 543 | 868 | 748 | 443 |
 | Bit errors after a 1 us sleep, all 16 words (0) | 0 | 0 | 0 | 0 | 0 |
-| Wake request to first correct read, ns (at most 100 at ss) | | 69.1 | | | |
+| Wake request to first correct read with CLK at 50 MHz, ns (at most 100 at ss) | | 69.1 | | | |
 | Highest word line in sleep, through VDDP's fall and rise, mV (at most 100) | 23.1 | 19.2 | 21.0 | 13.6 | 23.6 |
 | RBL distance from the sense trip point after a 1 ms read phase, mV (at least 100) | | | 864.2 | 880.6 | |
 | Read access, ns (at most 5, stretch 3.2; behind the switch at most 1.625) | | 1.569 (0 C), 1.546 (70 C) | | | |
