@@ -87,7 +87,7 @@ You request sleep by setting SLEEP to 1. At the next falling edge of CLK the seq
 
 In sleep, VVDD decays from VDD to the clamp's retention level. The time that the decay takes is given at each corner in "Sleep current"; it is longest at ss, 369 ms.
 
-You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge. The wake is counted in cycles of CLK, so a slower clock lengthens it in proportion, and at 25 MHz it takes longer than 100 ns.
+You request wake by setting SLEEP to 0 with CLK running. At the next falling edge the header and the periphery switch turn on, an always-on delay later the clamps and parks let go, and after two further falling edges (the sequencer's WAKE_CYCLES) READY rises. The first access can start at the following rising edge. The wake is counted in cycles of CLK, so a slower clock lengthens it in proportion, and at 25 MHz it takes longer than 100 ns, because two and a half cycles of 40 ns pass from the wake edge to the read's rising edge.
 
 .. code-block:: text
 
